@@ -4,10 +4,10 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := decap bias carrier ota tnet pwmcmp driver hbunit dvddok lvlup lvldn
+CELLS      := decap bias carrier ota tnet pwmcmp driver hbleg dvddok lvlup lvldn
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test pytest signoff main clean
+.PHONY: all netlist rtl test pytest signoff main cost clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -34,6 +34,11 @@ MAIN_BENCHES := wakeup static tone idle
 main: all
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim benches/main.toml $$bench --corner tt --out build/main/$$bench || exit 1; done
+
+# What a whole-circuit run costs at tt (CPU s per simulated us, points per carrier cycle, PSP count), from
+# ngspice's rusage over 10 us after release + 5 us (benches/cost.toml; one thread; about ten minutes).
+cost: all
+	signoff sim benches/cost.toml cost --corner tt --out build/cost
 
 # The tests: everything built from source, the measurement tests, then signoff run on every configuration
 # in signoff/ (the locked limits files are included by them, not run alone). The pending list is printed

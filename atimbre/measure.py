@@ -162,3 +162,30 @@ def gain_error_db(out_amplitude, in_amplitude, gain):
     if in_amplitude <= 0 or out_amplitude <= 0:
         raise MeasureError("a tone amplitude of zero")
     return abs(20 * np.log10(out_amplitude / in_amplitude) - 20 * np.log10(gain))
+
+
+def harmonics(times, values, frequency, orders=7):
+    """Amplitudes of harmonics 1..orders of `frequency` in samples (times, values) that cover one or more
+    whole periods, by least squares on a constant and a sine and cosine per harmonic (the samples need not
+    be evenly spaced: carrier-cycle averages sit at each cycle's middle)."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.shape != values.shape or len(times) < 2 * orders + 2:
+        raise MeasureError(f"{len(times)} samples cannot resolve {orders} harmonics")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("every sample must be a number")
+    if (times.max() - times.min()) * frequency < 0.9:
+        raise MeasureError("the samples cover less than one period")
+    columns = [np.ones_like(times)]
+    for k in range(1, orders + 1):
+        phase = 2 * np.pi * k * frequency * times
+        columns += [np.sin(phase), np.cos(phase)]
+    coef = np.linalg.lstsq(np.array(columns).T, values, rcond=None)[0]
+    return np.hypot(coef[1::2], coef[2::2])
+
+
+def thd_pct(amplitudes):
+    """Total harmonic distortion from harmonic amplitudes (the first being the fundamental), in percent."""
+    amplitudes = np.asarray(amplitudes, float)
+    if len(amplitudes) < 2 or amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 100.0 * float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])

@@ -47,9 +47,11 @@ class Run:
         return times[dirs > 0]
 
     def t_enable(self):
-        found = self.rise("en", 0.5 * self.dvdd)
+        """EN rising at the macro, or for a deck that drives the analog level, BIAS_EN rising."""
+        name = "en" if self.has("en") else "bias_en"
+        found = self.rise(name, 0.5 * self.dvdd)
         if len(found) == 0:
-            raise measure.MeasureError("EN never rises")
+            raise measure.MeasureError(f"{name.upper()} never rises")
         return found[0]
 
     def t_ready(self):
@@ -122,8 +124,18 @@ def tone(run):
     t0 = bounds[0]
     out = measure.tone_amplitude(run.t, run.diff(), F_TONE, t0)
     inp = measure.tone_amplitude(run.t, run.v("inp") - run.v("inn"), F_TONE, t0)
+    # THD from the carrier-averaged output over the same period: each whole carrier cycle inside it is one
+    # sample at its middle, harmonics 2-7 against the fundamental
+    clock = run.clock()
+    cycles = clock[(clock >= t0) & (clock <= t0 + 1 / F_TONE)]
+    if len(cycles) < 2:
+        raise measure.MeasureError("no whole carrier cycle inside the tone's period")
+    averages = measure.cycle_average(run.t, run.diff(), cycles)
+    amplitudes = measure.harmonics(0.5 * (cycles[1:] + cycles[:-1]), averages, F_TONE)
     return {"t_ready_us": t_ready * 1e6, "vout_pk": out, "vin_pk": inp,
-            "gain_err_db": measure.gain_error_db(out, inp, GAIN)}
+            "gain_err_db": measure.gain_error_db(out, inp, GAIN),
+            "thd_pct": measure.thd_pct(amplitudes), "h3_pct": 100 * amplitudes[2] / amplitudes[0],
+            "h5_pct": 100 * amplitudes[4] / amplitudes[0], "window_cycles": len(cycles) - 1}
 
 
 def idle(run):

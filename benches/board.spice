@@ -4,7 +4,9 @@
 *   (the run starts from all nodes at 0 with uic, so no operating point is taken).
 * - Every supply and ground pin reaches its source through 1 nH + 50 mohm of package, with 0.5 pF from
 *   the lead to the board's ground plane between them and 10 ohm of GHz loss across the 1 nH (pkg below).
-* - The receiver: 32 ohm + 30 uH from OUTA to OUTB; vload measures its current.
+* - OUTA and OUTB reach the receiver through the same package as every other pin: the macro's pins are
+*   outa_d and outb_d (the die side), outa and outb the board side, where the receiver hangs.
+* - The receiver: 32 ohm + 30 uH from OUTA to OUTB (board side); vload measures its current.
 * - The deck drives INP and INN (through 1 kohm each: a real source impedance) and saves what it needs.
 * Nodes the decks save: outa outb inp inn pvdd0 and the sources vavdd vpvdd vload.
 
@@ -18,7 +20,7 @@
 .include ../build/netlist/tnet.spice
 .include ../build/netlist/pwmcmp.spice
 .include ../build/netlist/driver.spice
-.include ../build/netlist/hbunit.spice
+.include ../build/netlist/hbleg.spice
 .include ../build/netlist/dvddok.spice
 .include ../build/netlist/lvlup.spice
 .include ../build/netlist/lvldn.spice
@@ -32,6 +34,8 @@ xpk_pvdd pvdd0 pvdd pkg
 xpk_dvdd dvdd0 dvdd pkg
 xpk_avss avss 0 pkg
 xpk_pgnd pgnd 0 pkg
+xpk_outa outa outa_d pkg
+xpk_outb outb outb_d pkg
 
 
 vload outa load_a 0

@@ -2,7 +2,7 @@
 * sequencer's signals driven as it drives them (released.spice). The window is 20 carrier cycles from
 * the first carrier edge after release + 15 us.
 * atimbre/post.py prints iq_ma, the mean AVDD + PVDD current (the supplies' sources, package included).
-.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=18u vcm_in=0.9
+.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=10u vcm_in=0.9
 .include board.spice
 .include released.spice
 
@@ -12,7 +12,7 @@ rinn in_s inn 1k
 
 .control
 save v(hold) v(outa) v(outb) v(xdut.clk) vavdd#branch vpvdd#branch
-tran 1n 65u 0 20n uic
+tran 1n 53u 0 20n uic
 write idle.raw v(hold) v(outa) v(outb) v(xdut.clk) vavdd#branch vpvdd#branch
 .endc
 .end

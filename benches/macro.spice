@@ -11,5 +11,5 @@ ren en_s en 2k
 vrstn rstn_s 0 pwl(0 0 1u {dvdd})
 rrstn rstn_s rstn 2k
 
-xdut inp inn outa outb en rstn ready avdd avss pvdd pgnd dvdd atimbre
+xdut inp inn outa_d outb_d en rstn ready avdd avss pvdd pgnd dvdd atimbre
 cready ready 0 5f

@@ -1,18 +1,17 @@
 Atimbre ota bench: core (OTA + both comparators) with the T network, loop gain by double injection
-* DC: OUTP/OUTN close to FBA/FBB through bench inductors (the bridge path at DC); FBA/FBB are AC-grounded,
-* so at AC only the T network closes the loop. The differential loop is broken at the OTA output, between
-* the core's OUTP/OUTN (driver side, comparators kept) and the T network (load side), with a series voltage
-* probe and a shunt current probe (Middlebrook): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) = v_load(run V) + i_load(run I).
+* DC: OUTP/OUTN close to FBA/FBB through bench inductors, each in series with AVDD/8, so that FBA/FBB sit at
+* PVDD/2 as the bridge's outputs do while VOP/VON sit at VCMO = 3/8 AVDD (the bridge path at DC); FBA/FBB are
+* AC-grounded, so at AC only the T network closes the loop. The differential loop is broken at the OTA output,
+* between the core's OUTP/OUTN (driver side, comparators kept) and the T network (load side), with a series
+* voltage probe and a shunt current probe (Middlebrook): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) = v_load(run V) + i_load(run I).
 * The CMFB loop closes inside the ota cell at its output node, which the output port cannot open: its gain
 * is taken from the closed-loop response at its reference pin VCM, T = H/(1-H), H = vocm/vcm (unity sense).
+* Then the output clamps: with a DC input that puts VOP at VTH and VON at VTL (and the reverse), the current
+* each clamp mirror gives into the OTA's stage-1 outputs, clamp_leak_na (the largest of the four).
 .include ../build/netlist/ota.spice
 .include ../build/netlist/pwmcmp.spice
 .include ../build/netlist/tnet.spice
 .include ../spice/core.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 dvdd=1.2
 
 * supply and ground through 1 nH + 50 mohm of package each
@@ -22,18 +21,20 @@ Rpkd avdd_l AVDD 50m
 Lpks 0 avss_l 1n
 Rpks avss_l AVSS 50m
 
-* VCM as the bias cell makes it: an AVDD/2 divider (100 k Thevenin) decoupled by 20 pF;
-* the OTA's reference pin has its own series source for the CMFB loop-gain run
+* VCM (the T networks' Rx return) as the bias cell makes it: an AVDD/2 divider (100 k Thevenin) decoupled by 20 pF
 Rvc1 AVDD VCM 200k
 Rvc2 VCM AVSS 200k
 Cvc VCM AVSS 20p
-Vcmac VCM VCMO dc 0 ac 0
-* VTH/VTL ladder 3:2:3 from AVDD (5/8 and 3/8 AVDD), as the carrier's
-Rl1 AVDD VTH 30k
-Rl2 VTH VTL 20k
-Rl3 VTL AVSS 30k
-* triangle held at AVDD/2 through 1 k
-Vtri tri_s 0 {vdd/2}
+* the carrier's ladder: VTH = AVDD/2, VCMO = 3/8 AVDD, VTL = AVDD/4 (4:1:1:2, 25 k units as the carrier's order);
+* the OTA's CMFB reference pin takes VCMO through its own series source for the CMFB loop-gain run
+Rl1 AVDD VTH 100k
+Rl2 VTH VCMOL 25k
+Rl3 VCMOL VTL 25k
+Rl4 VTL AVSS 50k
+Cl VCMOL AVSS 2p
+Vcmac VCMO VCMOL dc 0 ac 0
+* triangle held at its midpoint VCMO through 1 k
+Etri tri_s 0 VCMOL 0 1
 Rtri tri_s TRI 1k
 * bias: 5 uA sinks with 20 Mohm output resistance, as the bias cell's NMOS mirror outputs
 Ib1 IBO 0 5u
@@ -47,7 +48,7 @@ Vrst rst_s 0 0
 Rrst rst_s RST 2k
 Ven en_s 0 {vdd}
 Ren en_s EN 2k
-* audio inputs at 0.9 V CM through 1 k
+* audio inputs at 0.9 V CM through 1 k (stepped to +- AVDD/16 about it for the clamp figures)
 Vinp inp_s 0 0.9
 Rinp inp_s INP 1k
 Vinn inn_s 0 0.9
@@ -61,10 +62,13 @@ Vpp OPL OPD dc 0 ac 0
 Vpn ONL OND dc 0 ac 0
 Ipp 0 OPD dc 0 ac 0
 Ipn 0 OND dc 0 ac 0
-* DC path standing for the bridge: OUTA follows VOP, OUTB follows VON; AC-grounded
-Lfa OPL FBA 1k
+* DC path standing for the bridge: OUTA follows VOP, OUTB follows VON, each lifted by AVDD/8 so that FBA/FBB
+* sit at AVDD/2 as the bridge's outputs do at idle (VOP at VCMO = 3/8 AVDD); AC-grounded
+Lfa OPL fa1 1k
+Efa FBA fa1 AVDD AVSS 0.125
 Cfa FBA 0 1
-Lfb ONL FBB 1k
+Lfb ONL fb1 1k
+Efb FBB fb1 AVDD AVSS 0.125
 Cfb FBB 0 1
 * each comparator loaded by its leg driver's input: an hv inverter and 10 fF of wire
 xdap PWMAB PWMA AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
@@ -86,6 +90,15 @@ echo "vod_mv = $&vod_mv"
 echo "vsum = $&vsum"
 echo "vcm_ref = $&v(vcm)"
 echo "idd_ua = $&iota_ua"
+* the DC inputs for the clamp figures below: 0.9 V +- AVDD/16
+let inp_hi = 0.9 + v(avdd_b)/16
+let inn_hi = 0.9 - v(avdd_b)/16
+let inp_ov = 0.9 + v(avdd_b)/8
+let inn_ov = 0.9 - v(avdd_b)/8
+set inp_hi = "$&inp_hi"
+set inp_ov = "$&inp_ov"
+set inn_ov = "$&inn_ov"
+set inn_hi = "$&inn_hi"
 * run 1: differential voltage injection
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
@@ -137,5 +150,40 @@ meas ac gbw_hz when adb=0
 let gbw_mhz = gbw_hz/1e6
 echo "a0_db = $&a0_db"
 echo "gbw_mhz = $&gbw_mhz"
+* the output clamps at the triangle's peak and valley: VOP at VTH and VON at VTL (the closed-loop gain being 2,
+* 0.9 V +- AVDD/16 at the inputs), then the reverse; the current each clamp mirror gives into D1A/D1B at each.
+* Each op makes a plot of its own, so what is needed later is kept in control variables.
+alter vinp = $inp_hi
+alter vinn = $inn_hi
+op
+let vop_hi = 1000*(v(opd) - v(vth))
+let von_lo = 1000*(v(ond) - v(vtl))
+let ck1 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids])
+let ck2 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids])
+let cka = 1e9*(ck1 + ck2 + abs(ck1 - ck2))/2
+echo "vop_at_vth_mv = $&vop_hi"
+echo "von_at_vtl_mv = $&von_lo"
+set cka = "$&cka"
+alter vinp = $inn_hi
+alter vinn = $inp_hi
+op
+let von_hi = 1000*(v(ond) - v(vth))
+let vop_lo = 1000*(v(opd) - v(vtl))
+let ck3 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids])
+let ck4 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids])
+let ckb = 1e9*(ck3 + ck4 + abs(ck3 - ck4))/2
+let cka = $cka
+let clamp_leak_na = (cka + ckb + abs(cka - ckb))/2
+echo "von_at_vth_mv = $&von_hi"
+echo "vop_at_vtl_mv = $&vop_lo"
+echo "clamp_leak_na = $&clamp_leak_na"
+* overload: an input asking for twice the full-scale output; the clamps hold VOP and VON this far beyond VTH and VTL
+alter vinp = $inp_ov
+alter vinn = $inn_ov
+op
+let clamp_hi_mv = 1000*(v(opd) - v(vth))
+let clamp_lo_mv = 1000*(v(vtl) - v(ond))
+echo "clamp_hi_mv = $&clamp_hi_mv"
+echo "clamp_lo_mv = $&clamp_lo_mv"
 .endc
 .end

@@ -11,5 +11,5 @@ vrst rst_s 0 pwl(0 0 1u {dvdd} {t_rel} {dvdd} {t_rel + 1n} 0)
 rrst rst_s int_rst 2k
 rhold rst_s hold 2k
 
-xdut inp inn outa outb bias_en int_rst hold clkd avdd avss pvdd pgnd dvdd analog
+xdut inp inn outa_d outb_d bias_en int_rst hold clkd avdd avss pvdd pgnd dvdd analog
 cclkd clkd 0 5f

@@ -4,7 +4,7 @@
 * atimbre/post.py prints eff_pct (P(load) / P(PVDD), the PVDD source's power, package included), gain_err_pct (|carrier-averaged
 * output / (2 x input at the pins) - 1|) and unstable_cycles (cycles with an extra edge on a leg, or a
 * differential duty off the window's mean by more than 0.01).
-.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=18u vcm_in=0.9 m_index=0.7
+.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=10u vcm_in=0.9 m_index=0.7
 .include board.spice
 .include released.spice
 
@@ -16,7 +16,7 @@ rinn inn_s inn 1k
 
 .control
 save v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk) v(pvdd0) vpvdd#branch vload#branch
-tran 1n 105u 0 20n uic
+tran 1n 92u 0 20n uic
 write static.raw v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk) v(pvdd0) vpvdd#branch vload#branch
 .endc
 .end

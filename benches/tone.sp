@@ -2,7 +2,7 @@
 * sequencer's signals driven as it drives them (released.spice). The window is one period of the tone
 * from the first carrier edge after release + 15 us. atimbre/post.py prints gain_err_db: |20 log(output / input) - 20 log(Rfb/Rin)|, the amplitudes
 * being the 6 kHz Fourier components of V(OUTA) - V(OUTB) and of V(INP) - V(INN) at the pins.
-.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=18u vcm_in=0.9 m_index=0.7 f_in=6k
+.param vdd=3.3 dvdd=1.2 t_en=1.5u t_rel=10u vcm_in=0.9 m_index=0.7 f_in=6k
 .include board.spice
 .include released.spice
 
@@ -14,7 +14,7 @@ rinn inn_s inn 1k
 
 .control
 save v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk)
-tran 1n 205u 0 20n uic
+tran 1n 195u 0 20n uic
 write tone.raw v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk)
 .endc
 .end

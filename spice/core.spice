@@ -6,8 +6,9 @@
 .subckt core INP INN OUTP OUTN TRI PWMA PWMB VCM VTH VTL IB_OTA IB_CMPA IB_CMPB RST EN AVDD AVSS
 * loop-filter OTA: OUTP - OUTN = +A (INP - INN), clamped a little beyond VTH/VTL, reset by RST
 xota INP INN OUTP OUTN VCM VTH VTL IB_OTA RST AVDD AVSS ota
-* leg A comparator: PWMA high while VOP (OUTP) is above the triangle
-xcmpa OUTP TRI PWMA IB_CMPA EN AVDD AVSS pwmcmp
-* leg B comparator: PWMB high while VON (OUTN) is above the triangle (BD: both legs in phase at idle)
-xcmpb OUTN TRI PWMB IB_CMPB EN AVDD AVSS pwmcmp
+* leg A comparator: PWMA high while the triangle is above VOP (OUTP); the driver's input is active low
+* (IN high: leg low), so leg A is high while VOP is above the triangle
+xcmpa TRI OUTP PWMA IB_CMPA EN AVDD AVSS pwmcmp
+* leg B comparator: the same against VON (OUTN): BD, both legs in phase at idle
+xcmpb TRI OUTN PWMB IB_CMPB EN AVDD AVSS pwmcmp
 .ends core

@@ -151,3 +151,35 @@ def test_nan_input_fails():
 def test_unequal_vectors_fail():
     with pytest.raises(measure.MeasureError):
         measure.cycle_average(np.linspace(0, 1, 5), np.zeros(4), [0, 1])
+
+
+def test_harmonics_of_a_known_record_with_third_and_fifth():
+    f = 6e3
+    t = np.sort(np.random.default_rng(1).uniform(0, 1 / f, 160))    # uneven samples over one period
+    y = 1.0 * np.sin(2 * np.pi * f * t + 0.3) + 2e-3 * np.sin(3 * 2 * np.pi * f * t) + 1e-3 * np.cos(5 * 2 * np.pi * f * t) + 0.1
+    amps = measure.harmonics(t, y, f)
+    assert np.allclose(amps[[0, 2, 4]], [1.0, 2e-3, 1e-3], atol=1e-9)
+    assert measure.thd_pct(amps) == pytest.approx(100 * np.hypot(2e-3, 1e-3), rel=1e-6)
+
+
+def test_thd_catches_a_doubled_third():
+    f = 6e3
+    t = np.linspace(0, 1 / f, 161)[:-1]
+    one = measure.thd_pct(measure.harmonics(t, np.sin(2 * np.pi * f * t) + 1e-3 * np.sin(6 * np.pi * f * t), f))
+    two = measure.thd_pct(measure.harmonics(t, np.sin(2 * np.pi * f * t) + 2e-3 * np.sin(6 * np.pi * f * t), f))
+    assert one == pytest.approx(0.1, rel=1e-6) and two == pytest.approx(0.2, rel=1e-6)
+
+
+def test_harmonics_fail_on_too_few_samples_a_short_record_or_a_gap():
+    f = 6e3
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(np.linspace(0, 1 / f, 10), np.zeros(10), f)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(np.linspace(0, 0.5 / f, 100), np.zeros(100), f)
+    t = np.linspace(0, 1 / f, 100)
+    y = np.sin(2 * np.pi * f * t)
+    y[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(t, y, f)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_pct([0.0, 1e-3])

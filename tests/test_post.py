@@ -124,3 +124,23 @@ def test_static_released_form_opens_its_window_at_hold_falling(tmp_path, capsys)
 def test_released_form_without_a_release_fails(tmp_path, capsys):
     write_run(tmp_path / "static.raw", [0.5] * 60, [0.5] * 60, t_ready=1.0, vin=1.0, released=True)
     assert post.main(["static", "--dir", str(tmp_path), "--vdd", str(VDD), "--dvdd", str(DVDD)]) == 1
+
+
+def test_tone_gain_and_thd_from_a_known_record(tmp_path, capsys):
+    """Both legs' duty follow x = 0.7 sin + 0.0014 sin(3) + 0.0007 sin(5) about 0.5 in antiphase, so the
+    carrier-averaged output is VDD x: THD = sqrt(0.2^2 + 0.1^2) % = 0.2236 %; the input is 0.35 VDD sin, so
+    the gain is exactly 2 (0 dB of error)."""
+    f, cycles = 6e3, 220
+    centres = T_CLK0 + (np.arange(cycles) + 0.5) * 1e-6
+    w = 2 * np.pi * f * centres
+    x = 0.7 * np.sin(w) + 0.0014 * np.sin(3 * w) + 0.0007 * np.sin(5 * w)
+    write_run(tmp_path / "tone.raw", list(0.5 + x / 2), list(0.5 - x / 2))
+    waves = {k: v for k, v in __import__("atimbre.raw", fromlist=["read"]).read(str(tmp_path / "tone.raw")).items()}
+    t = waves["time"]
+    waves["v(inp)"] = 0.9 + 0.35 * VDD / 2 * np.sin(2 * np.pi * f * t)
+    waves["v(inn)"] = 0.9 - 0.35 * VDD / 2 * np.sin(2 * np.pi * f * t)
+    rawfile.write(tmp_path / "tone.raw", waves)
+    got = figures(tmp_path, "tone", capsys)
+    assert got["thd_pct"] == pytest.approx(np.hypot(0.2, 0.1), rel=0.03)
+    assert got["h3_pct"] == pytest.approx(0.2, rel=0.05)
+    assert got["gain_err_db"] < 0.05

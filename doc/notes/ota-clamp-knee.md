@@ -16,4 +16,9 @@ balanced by a leak of a fraction of a microamp.
 VTH - 70 mV the clamp leaks about 0.4 uA into D1, about 2 mV at the OTA input. At M = 0.7 the output stays
 about 100 mV inside VTH; the `static` and `agree` benches must show whether the leak matters.
 
-Run: /work/runs/b/clamp/{ss_cold,ff_hot}.sp.
+Runs: open-loop sweeps of the OTA cell at ss_cold and ff_hot in the development folder of the first cut
+(commit f29bd0f), not kept.
+
+**Replaced.** The review of the first cut measured this clamp pushing 0.13 uA into D1 at VOP = 1.60 V and
+2.6 uA at VTH (ss_cold): an input-referred error at the signal's peaks. The OTA's clamps are now a dead-zone
+design (`ota-clamp-dead-zone.md`).

@@ -14,5 +14,15 @@ crossing, where Rz = 3.9 k (15 squares) turns the zero into a left-half-plane on
 and Cc/10 give 2 and 16 deg at tt. Cc x10 stays stable (1.1 MHz crossing, 114 deg): a larger Miller
 capacitor is not a stability fault.
 
-Runs: hand copies of `benches/ota.sp` with the cell netlist patched, /work/runs/b/hand/{r_tt, f_rzdiv10,
-f_rzx10, f_ccdiv10, f_rzdiv10_ff, f2_rzdiv10_ss}.
+Runs: hand copies of `benches/ota.sp` with the cell netlist patched (Rz / 10, Rz x 10, Cc / 10), at tt,
+ss_cold and ff_hot, on the first cut (commit f29bd0f).
+
+**Undone.** That fix weakened the design so that a planted fault would be caught. Stage 2 is back at a size
+chosen on its merits: 80 uA a side (gm2 about 0.7 mS), which puts the second pole and the right-half-plane
+zero well above the 13 MHz crossing, slew about 20 V/us, with Cc 2.1 pF and Rz 2.6 k (about 1.8/gm2).
+The `ota` bench gives pm_deg 86.7 / 91.4 / 81.9 deg and ugf 12.8 / 12.9 / 12.5 MHz (tt / ss_cold / ff_hot),
+cm_pm_deg 75.4 / 77.2 / 73.1. With the nulling resistor alone wrong the margin now stays high, as it should
+for a stage 2 with margin of its own, so the planted fault is the slip the honest bench catches: both Miller
+capacitors a decade small (w 3.74 um for 37.4 um), which gives pm_deg 15.5 / 18.7 / 12.4 deg
+(`tests/faults/ota_cc_decade.patch`). Runs: `ota` bench at the three corners, with and without the patch,
+on the schematic of the commit that brings this note.

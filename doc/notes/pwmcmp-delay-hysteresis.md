@@ -14,5 +14,5 @@ came out about four times the weak-inversion estimate.
 gain, is the hysteresis. That version: 13-15 ns at ss_cold, rise and fall within 0.7 ns, hysteresis
 5.9/8.1/10.4 mV (ss_cold/tt/ff_hot).
 
-Runs: /work/runs/b/cmp (mk.sh: triangle between 3/8 and 5/8 AVDD through 1 k, INP through 1 k, hv inverter
-load).
+Runs: a comparator deck of the first cut's development (triangle between 3/8 and 5/8 AVDD through 1 k, INP
+through 1 k, hv inverter load) at tt and ss_cold, commit f29bd0f.

@@ -14,4 +14,5 @@ preamp load 27 k (gain about 10), cross ratio 1.08: sigma 0.31 mV, A-B 3 sigma 1
 <= 20 ns, and the static hysteresis at ss_cold is only about 3 mV (DC sweep; 6.1 mV on a 10 kHz ramp). A
 cascode between the input pair and its load, to hide the pair's drain capacitance, is the next step.
 
-Runs: /work/runs/b/mc/ota_off.sp (logs cmp_v3.log ... cmp_v5.log), /work/runs/b/cmp/ss_1M_hi.
+Runs: fixed-seed mismatch decks of the comparator (20 samples at ss_cold) and a 1 MHz triangle deck at
+ss_cold, in the first cut's development, commit f29bd0f.
