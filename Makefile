@@ -27,13 +27,12 @@ build/rtl/wakeseq_cosim.vvp: rtl/wakeseq.sv rtl/wakeseq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# The whole circuit at the typical corner: wake-up, static M = 0.7, the 6 kHz tone and idle current,
-# each bench printing its figures (runs under build/main/). benches/main.toml is signoff/atimbre.toml with
-# the static and tone benches, which are too slow for the test command yet (signoff/pending).
+# The whole circuit at the typical corner: wake-up, static M = 0.7, the 6 kHz tone and idle current, each
+# bench of the sign-off configuration printing its figures (runs under build/main/).
 MAIN_BENCHES := wakeup static tone idle
 main: all
 	@for bench in $(MAIN_BENCHES); do \
-	  signoff sim benches/main.toml $$bench --corner tt --out build/main/$$bench || exit 1; done
+	  signoff sim signoff/atimbre.toml $$bench --corner tt --out build/main/$$bench || exit 1; done
 
 # What a whole-circuit run costs at tt (CPU s per simulated us, points per carrier cycle, PSP count), from
 # ngspice's rusage over 10 us after release + 5 us (benches/cost.toml; one thread; about ten minutes).

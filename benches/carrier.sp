@@ -46,8 +46,8 @@ XC en ib_osc tri clk vth vtl vcmo avdd_c avss carrier
 * the bias's OTA output: its consumer's diode-connected 2u/2u PMOS
 XLO ib_ota ib_ota avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XCV vcm avss cparasitic C=50f
-* TRI: the two PWM comparators themselves, biased from the bias cell, as in analog.spice (TRI on INN, the
-* OTA's outputs on INP), their other inputs at the M = 0.7 levels VOP = VTL + 0.85 (VTH - VTL) and
+* TRI: the two PWM comparators themselves, biased from the bias cell, as in core.spice (TRI on INP, the
+* OTA's outputs on INN), their other inputs at the M = 0.7 levels VOP = VTL + 0.85 (VTH - VTL) and
 * VON = VTL + 0.15 (VTH - VTL) from the carrier's own ladder, through 2 kohm with 20 pF of the T network's
 * C2 on each; outputs loaded by their wire to the drivers; 30 fF of TRI wire as in analog.spice
 BOP vop_s avss V = v(vtl) + 0.85*(v(vth) - v(vtl))
@@ -56,8 +56,8 @@ ROP vop_s vop 2k
 RON von_s von 2k
 COP vop avss 20p
 CON von avss 20p
-XCA vop tri pwma ib_cmpa en avdd avss pwmcmp
-XCB von tri pwmb ib_cmpb en avdd avss pwmcmp
+XCA tri vop pwma ib_cmpa en avdd avss pwmcmp
+XCB tri von pwmb ib_cmpb en avdd avss pwmcmp
 XCWA pwma avss cparasitic C=40f
 XCWB pwmb avss cparasitic C=40f
 XCWT tri avss cparasitic C=30f

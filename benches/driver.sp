@@ -25,7 +25,8 @@ driver bench: two drivers and the bridge (two hbleg) into 32 ohm + 30 uH: idle, 
 *   pgnd_bounce_mv, pvdd_bounce_mv: largest excursion of the die's PGND from the board ground and of the die's PVDD
 *     from the battery, after the first cycle; *_idle_mv the same over idle cycles 2-3 (both legs in phase).
 *   pts_edge_mean, pts_edge_max: accepted time points from 0.5 ns before each IN crossing to 20 ns after it (both legs
-*     at idle and at M = 0.7), the simulation cost of a bridge edge.
+*     at idle and at M = 0.7), the simulation cost of a bridge edge; pts_edge_head_mean the part up to 6 ns after the
+*     crossing (input, gates, output, first bounce), pts_edge_tail_mean the rest (the die rails and pins settling).
 .param vdd=3.3 dvdd=1.2
 .include ../build/netlist/driver.spice
 .include ../build/netlist/hbleg.spice
@@ -330,31 +331,46 @@ let idle_ma = iidle * 1000
 let tpts = time
 let pts_edge_max = 0
 let pts_edge_sum = 0
+let pts_edge_head_sum = 0
 let wv = (tpts ge (dly_r_ia_i - 0.5e-9)) * (tpts lt (dly_r_ia_i + 20e-9))
 let pts0 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_r_ia_i - 0.5e-9)) * (tpts lt (dly_r_ia_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts0)
 let pts_edge_sum = pts_edge_sum + pts0
 let wv = (tpts ge (dly_f_ia_i - 0.5e-9)) * (tpts lt (dly_f_ia_i + 20e-9))
 let pts1 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_f_ia_i - 0.5e-9)) * (tpts lt (dly_f_ia_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts1)
 let pts_edge_sum = pts_edge_sum + pts1
 let wv = (tpts ge (dly_r_ma_i - 0.5e-9)) * (tpts lt (dly_r_ma_i + 20e-9))
 let pts4 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_r_ma_i - 0.5e-9)) * (tpts lt (dly_r_ma_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts4)
 let pts_edge_sum = pts_edge_sum + pts4
 let wv = (tpts ge (dly_f_ma_i - 0.5e-9)) * (tpts lt (dly_f_ma_i + 20e-9))
 let pts5 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_f_ma_i - 0.5e-9)) * (tpts lt (dly_f_ma_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts5)
 let pts_edge_sum = pts_edge_sum + pts5
 let wv = (tpts ge (dly_r_mb_i - 0.5e-9)) * (tpts lt (dly_r_mb_i + 20e-9))
 let pts6 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_r_mb_i - 0.5e-9)) * (tpts lt (dly_r_mb_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts6)
 let pts_edge_sum = pts_edge_sum + pts6
 let wv = (tpts ge (dly_f_mb_i - 0.5e-9)) * (tpts lt (dly_f_mb_i + 20e-9))
 let pts7 = mean(wv) * length(wv)
+let wv = (tpts ge (dly_f_mb_i - 0.5e-9)) * (tpts lt (dly_f_mb_i + 6e-9))
+let pts_edge_head_sum = pts_edge_head_sum + mean(wv) * length(wv)
 let pts_edge_max = max(pts_edge_max, pts7)
 let pts_edge_sum = pts_edge_sum + pts7
 let pts_edge_mean = pts_edge_sum / 6
+let pts_edge_head_mean = pts_edge_head_sum / 6
+let pts_edge_tail_mean = pts_edge_mean - pts_edge_head_mean
 print dead_rise_ns dead_fall_ns dead_min_ns
 print dd_r_ia dd_f_ia dd_r_ma dd_f_ma dd_r_mb dd_f_mb
 print rise_idle_ns fall_idle_ns rise_m7_ns fall_m7_ns
@@ -365,6 +381,6 @@ print cross_shift_ns
 print xr_0 xr_p1 xr_p2 xr_p5 xr_m1 xr_m2 xr_m5
 print xf_0 xf_p1 xf_p2 xf_p5 xf_m1 xf_m2 xf_m5
 print pgnd_bounce_mv pvdd_bounce_mv pgnd_bounce_idle_mv pvdd_bounce_idle_mv
-print pts_edge_mean pts_edge_max
+print pts_edge_mean pts_edge_max pts_edge_head_mean pts_edge_tail_mean
 .endc
 .end

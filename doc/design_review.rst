@@ -1,12 +1,86 @@
-Design review: second round of the plan
-=======================================
+Design review: the project's table
+==================================
+
+Every finding of the reviews of Atimbre, each with the test or run that shows it closed and its state:
+the plan's first review (DR1-DR12), the second review of the plan (R2-1 to R2-4), the review of the first
+cut (FC1-FC12) and the review of the changes after it (AR1-AR5). "Built" means the test or run exists here
+and was run as stated; figures are from the schematic (xschem netlists of the leaf cells) unless named
+otherwise; no layout exists yet. Rows not met stand in ``signoff/pending`` with their best figure.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - id
+     - finding (short)
+     - test or run here
+     - state
+   * - DR1
+     - windows opened before the loop settled; runs too short
+     - ``atimbre/post.py``: every window starts at READY (or release: HOLD falling) + 15 us and is counted in
+       carrier cycles; no READY or release fails the run (``tests/test_post.py``). Decks: ``static`` 92 us,
+       ``tone`` 195 us, ``offset`` 42 us (released from the bench at 10 us), ``carrier`` 35 us.
+     - built; run in ``wakeup``, ``static``, ``tone``, ``idle``, ``offset``
+   * - DR2
+     - dead time costs THD in BD
+     - ``tnet`` with Rx 50 k (fz 76 kHz); ``driver`` bench prints dead_rise_ns and dead_fall_ns at every corner
+     - bench built and run; the model's part is not built (model)
+   * - DR3
+     - ``ota`` bench without DC feedback
+     - ``benches/ota.sp``: DC closed through bench inductors in series with AVDD/8, FBA/FBB AC-grounded; prints
+       vocm, vod_mv and vsum beside pm_deg
+     - built and run at every corner
+   * - DR4
+     - duty error on each leg is not what the loop regulates
+     - ``agree`` on the differential duty
+     - not built (model)
+   * - DR5
+     - shared ground and no package
+     - PGND for bridge and drivers, AVSS for the analog; every supply, ground and output pin of every bench
+       through the package (``benches/board.spice``, block benches)
+     - built; the model's packaged comparator delays are not built (model)
+   * - DR6
+     - DVDD absent: shifters power up either way
+     - ``dvddok`` and three ``lvlup`` with their safe outputs strapped in ``spice/analog.spice``; ``lvl`` bench
+       (AVDD ramped with DVDD absent, DVDD late, DVDD dropped), project row ``lvl_safe``
+     - built and run at every corner, 2.7 and 3.6 V
+   * - DR7
+     - pop from offsets, unseen without mismatch
+     - ``offset`` prints pop_mv from EN through release; project row ``offset_pop`` (30 samples, ss_cold)
+     - built; see ``signoff/pending`` for the 30-sample run
+   * - DR8
+     - shifters at AVDD 3.6 V with DVDD 1.08 V
+     - ``lvl`` at every corner with AVDD 2.7 and 3.6 V
+     - built and run
+   * - DR9
+     - a stopped clock leaves the sequencer part-way
+     - ``rtl/wakeseq.sv`` forces its state asynchronously while en or rst_n is low; ``seq_reset`` (Icarus)
+     - reset test built and met; the ``seq_bench`` cases are not built (model)
+   * - DR10
+     - overload winds up the integrators
+     - OTA output clamp at VTH/VTL from the carrier's ladder, with a dead zone (``xschem/ota.sch``)
+     - clamp built; the ``overload`` bench is not built
+   * - DR11
+     - carrier range at the corners
+     - ``benches/carrier.sp`` at every corner, both supply and both temperature ends
+     - built and run
+   * - DR12
+     - SUM at VCM during hold; OTA input range
+     - ``ota`` prints vsum; the input common mode 0.9 V +- 0.1 V is a port requirement with its rows
+       ``input_cm_gain`` and ``input_cm_stable`` at ss_cold (``static`` at vcm_in 0.8 and 1.0 V)
+     - built and run
+
+Second review of the plan
+-------------------------
 
 Four cases found by reading the plan and the specification, each checked here against the built
-circuit, benches or measurement where they exist. Each case below held for the plan as it stood. The
-project's table of the first round's findings (DR1-DR12) is ``docs/review.md``.
+circuit, benches or measurement where they exist. Each case below held for the plan as it stood.
 
 R2-1  The model's THD leaves out comparator delay modulation and triangle nonlinearity
---------------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The THD budget allows 0.005 % for each, but a loop model with fixed rise and fall delays and a triangle
 given only by its peak, valley and slopes makes both terms zero. At ss_cold, 2.7 V, a fall-minus-rise
@@ -20,7 +94,7 @@ triangle's sampled waveform from block runs, and the model uses these tables, no
 straight slopes.
 
 R2-2  A window that opens at READY + 15 us misses the pop
---------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The closed loop removes a release step of K x 50 mV with a time constant of about 2 tau_a / K (2.1 us,
 2.6 us at the slow corner): less than 1 mV is left after 15 us, so a pop measured in the common window
@@ -30,12 +104,12 @@ Fixed: ``pop_mv`` of ``wakeup`` and ``offset`` is taken from EN rising through R
 over every carrier cycle, including the part cycle before the first carrier edge and the cycle of
 release (``atimbre/post.py``, functions ``wakeup`` and ``offset``; ``atimbre/measure.py``, ``pop``). Only
 ``offset_mv``, ``gain_err_pct``, ``eff_pct``, ``unstable_cycles``, ``gain_err_db`` and ``iq_ma`` use the common
-window. The 30-sample ``offset`` run is not yet in the sign-off configuration (``signoff/pending``). Tests:
+window. The 30-sample ``offset`` run is in the sign-off configuration. Tests:
 ``tests/test_post.py::test_wakeup_time_and_pop`` (a 600 mV step in the three cycles after
 release is read as 600 mV), ``tests/test_measure.py::test_pop_counts_the_part_cycle_from_enable``.
 
 R2-3  Gain and agreement errors are signed, against upper limits only
----------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``dc_gain``, ``gain_6k`` and ``model_agreement`` have only a maximum, so a signed error passes any low gain.
 
@@ -46,7 +120,7 @@ abs(20 log(out / in) - 20 log 2). Tests with errors of either sign that must fai
 defined as a magnitude.
 
 R2-4  The input common-mode voltage was never stated
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 SUM settles at (2 x input CM + PVDD/2) / 3; with inputs at AVDD/2 it would sit at the top of the OTA's
 input range at ss_cold, 2.7 V, with carrier ripple beyond it.
@@ -56,3 +130,86 @@ every whole-circuit bench drives its inputs at ``vcm_in`` = 0.9 V through 1 kohm
 range run at ss_cold in the project rows ``input_cm_gain`` and ``input_cm_stable`` (``static`` at vcm_in =
 0.8 and 1.0 V, held to the ``dc_gain`` limit and to ``pwm_stable``). The OTA's input range is sized for SUM from 0.9 V to AVDD/2 with
 the carrier ripple on top (``xschem/ota.sch``).
+
+Review of the first cut and of the changes after it
+---------------------------------------------------
+
+The findings of ``design-review.md`` on the first cut (FC1-FC12) and on the plan's changes after it (AR1-AR5).
+Figures are from the schematic of this change, from the runs named in the README or in the notes cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - id
+     - finding (short)
+     - test or run here
+     - state
+   * - FC1
+     - a whole-circuit run cost 16.8 s of CPU per simulated us (364 PSP)
+     - ``make cost`` (``benches/cost.sp``, ``atimbre/cost.py``): CPU s per us, points per cycle, PSP count; CI time
+     - open: 6.1 s per us at tt, 215 PSP (``doc/notes/whole-circuit-speed.md``; ``signoff/pending`` whole_circuit_speed)
+   * - FC2
+     - PWM comparator out of range at the old window; delay moved 1.1 ns
+     - window AVDD/4..AVDD/2 with VCMO (``xschem/carrier.sch``, ``spice/analog.spice``); ``pwmcmp`` bench rows pwmcmp_delay, pwmcmp_delay_span, pwmcmp_hysteresis, pwmcmp_decisions at every corner, 2.7 and 3.6 V
+     - built and met: delay 13.1-17.8 ns, span <= 0.10 ns, hysteresis 6.2-7.4 mV
+   * - FC3
+     - OTA clamp leaked 0.13-2.6 uA at VTH
+     - dead-zone clamp (``xschem/ota.sch``); ``ota`` prints clamp_leak_na (row clamp_leak); AR5 below
+     - built and met: at most 0.5 nA (ff_hot)
+   * - FC4
+     - stage 2 cut so that a planted fault would show
+     - stage 2 at 80 uA, Cc 2.1 pF, Rz 2.6 k on their merits; fault ``tests/faults/ota_cc_decade.patch`` (Cc a decade small) caught by ota_pm (``doc/notes/ota-miller-fault-margin.md``)
+     - built: pm 81.9-91.4 deg; the fault reads 12-19 deg
+   * - FC5
+     - ``m=`` on the project's own subcircuits
+     - two ``hbleg`` cells (``spice/bridge.spice``), decoupling as 16 instances (``spice/analog.spice``)
+     - built (netlists read: no ``m=`` other than 1 on a project subcircuit)
+   * - FC6
+     - triangle slope 7 % p-p from the comparators' input pairs
+     - 48 pF timing capacitor, comparator first stage clamped, steering switches driven by an inverter (``doc/notes/carrier-slope-comparator-triode.md``, ``carrier-peak-turnaround.md``, ``carrier-clk-driver.md``); ``carrier`` prints slope_dev_pct (row carrier_slope)
+     - open: 1.31 % at ff_hot, 85 C, 2.7 V; 0.29-0.76 % at the other 14 points (``signoff/pending``; three attempts in the notes)
+   * - FC7
+     - ``dvddok`` held OK high for 0.7 us of an AVDD ramp
+     - static detector (``doc/notes/dvddok-power-up-state.md``); ``lvl`` bench, row lvl_safe
+     - built and met: failures 0 at every corner, 2.7 and 3.6 V
+   * - FC8
+     - carrier 1.5 % inside its limit
+     - recentred (RSET); carrier_freq at every corner and end
+     - built and met: 0.7914-1.1815 MHz, inside 0.7875-1.1875
+   * - FC9
+     - outputs without package
+     - ``benches/board.spice``: OUTA/OUTB through the package in every whole-circuit bench
+     - built
+   * - FC10
+     - (noted) wake-up rows cannot see an open loop
+     - dc_gain, gain_6k and the 30-sample ``offset`` in CI
+     - built (see ``signoff/pending`` for the offset rows)
+   * - FC11
+     - the whole circuit did not start from the supply ramp at tt, -20 C
+     - ``static`` at every corner and both temperature ends, ``wakeup`` at every corner; the ``crossings`` target
+     - static and wakeup start at every point run (README); ``crossings`` not built
+   * - FC12
+     - THD 0.17 % on the transistors, bursts at zero crossings
+     - ``tone`` prints thd_pct (row tone_thd); measurement test ``tests/test_measure.py`` (harmonics)
+     - open: 0.074 % at tt; the bursts remain (``doc/notes/tone-thd-zero-crossing-bursts.md``)
+   * - AR1
+     - carrier slowed 20 % by the new window
+     - charge current from AVDD/RSET x 5/8, recentred
+     - built and met (carrier_freq)
+   * - AR2
+     - 5-10 ns bridge slew would cost THD
+     - driver bench prints edges and dead time at every corner (``doc/notes/driver-edges-vs-dead-time.md``)
+     - dead time met (<= 1.39 ns); edges 0.27-0.96 ns, not 2-3 ns (``signoff/pending`` driver_edges)
+   * - AR3
+     - small comparator pairs would pop
+     - input devices 2 x 100u/1u a side (``xschem/pwmcmp.sch``); ``offset_pop`` over 30 samples
+     - built; see the offset rows
+   * - AR4
+     - CI arithmetic left benches out
+     - ``make cost`` and the CI time
+     - open with FC1
+   * - AR5
+     - ``ota`` bench closed DC at VCMO, not PVDD/2
+     - AVDD/8 in series with each bench inductor; ``ota`` prints vsum
+     - built

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {driver: gate-sensing non-overlap driver for one bridge leg, 13 MOS. IN high (or HOLD high): leg low, GP then GN high; IN low: GN then GP low.} 0 -560 0 0 0.25 0.25 {}
+T {driver: gate-sensing non-overlap driver for one bridge leg, 12 MOS. IN high (or HOLD high): leg low, GP then GN high; IN low: GN then GP low.} 0 -560 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=IN}
 C {ipin.sym} 150 -400 0 0 {name=p2 lab=HOLD}
 C {opin.sym} 300 -400 0 0 {name=p3 lab=GP}
@@ -15,8 +15,8 @@ C {opin.sym} 450 -400 0 0 {name=p4 lab=GN}
 C {iopin.sym} 600 -400 0 0 {name=p5 lab=PVDD}
 C {iopin.sym} 750 -400 0 0 {name=p6 lab=PGND}
 T {IN is the PWM comparator output, active low for the leg (pwmcmp with TRI on INP, VOP or VON on INN). PON high lets the PMOS turn on (GP low); NOFF high turns the NMOS off (GN low).} 0 -520 0 0 0.2 0.2 {}
-T {Sensing: PON rises only once GN is near its threshold (MNS against the MPS chain); NOFF falls only once GP is near PVDD - |Vtp| (MPK against MNK). No input inverter: IN and HOLD enter both gates directly.} 0 -490 0 0 0.2 0.2 {}
-T {Sizes: gate non-overlap 0.3-1.7 ns at every corner and temperature end (budget 2 ns), no dV/dt turn-on of the held FET, internal edges of 1-2 ns. Load: the leg, about 9.4 pF of gate on GP and 4.7 pF on GN.} 0 -460 0 0 0.2 0.2 {}
+T {Sensing: PON rises only once GN is near its threshold (MNS against MPH-MPS); NOFF falls only once GP is near PVDD - |Vtp| (MPK against MNK). No input inverter: IN and HOLD enter both gates directly. PON's pull-up carries no IN device: IN high pulls PON low through MNA against MPH-MPS while GN is still low (ratioed: PON at 0.13-0.31 V, ss_cold to ff_hot, for the 1-2 ns until GN passes PVDD - |Vtp|; MNGP stays off).} 0 -490 0 0 0.2 0.2 {}
+T {Sizes: gate non-overlap 0.33-1.39 ns at every corner and temperature end (budget 2 ns), no dV/dt turn-on of the held FET, internal edges of 1-2 ns. Load: the leg, about 9.4 pF of gate on GP and 4.7 pF on GN.} 0 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPH l=0.45u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=HOLD}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=PVDD}
@@ -29,30 +29,24 @@ C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=HT}
 C {lab_pin.sym} 20 -10 0 1 {name=l7 lab=NOFF}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 lab=PVDD}
 T {IN low: NOFF up at once (NMOS off first), against MNK while GP is still high: NOFF reaches 2.6 V at ss_cold (2.7 V)} 80 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MPA l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 120 0 0 {name=l9 lab=IN}
-C {lab_pin.sym} 20 90 0 1 {name=l10 lab=HT}
-C {lab_pin.sym} 20 150 0 1 {name=l11 lab=PX}
-C {lab_pin.sym} 20 120 0 1 {name=l12 lab=PVDD}
-T {IN low: PON chain, separate from NOFF so that pulling PON low never drags NOFF} 80 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 280 0 0 {name=MPS l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 280 0 0 {name=l13 lab=GN}
-C {lab_pin.sym} 20 250 0 1 {name=l14 lab=PX}
+C {lab_pin.sym} 20 250 0 1 {name=l14 lab=HT}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=PON}
 C {lab_pin.sym} 20 280 0 1 {name=l16 lab=PVDD}
-T {GN sense, pull-up side: PON rises once GN is low; 12u at the end of a 3-stack: PON rises in 1.3-1.7 ns (10-90 %)} 80 270 0 0 0.2 0.2 {}
+T {GN sense, pull-up side: PON rises once GN is low; 12u under MPH (2-stack): with MNS, trips PON with GN near Vtn} 80 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MPK l=0.45u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 440 0 0 {name=l17 lab=GP}
 C {lab_pin.sym} 20 410 0 1 {name=l18 lab=PVDD}
 C {lab_pin.sym} 20 470 0 1 {name=l19 lab=NOFF}
 C {lab_pin.sym} 20 440 0 1 {name=l20 lab=PVDD}
 T {GP sense, pull-up side: holds NOFF high until GP is near PVDD - |Vtp|; 12 times MNK so that the trip lies there} 80 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNA l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNA l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l21 lab=IN}
 C {lab_pin.sym} 20 570 0 1 {name=l22 lab=PON}
 C {lab_pin.sym} 20 630 0 1 {name=l23 lab=PGND}
 C {lab_pin.sym} 20 600 0 1 {name=l24 lab=PGND}
-T {IN high: PON down at once (GP up: PMOS off first); the chain is cut by MPA, so no fight} 80 590 0 0 0.2 0.2 {}
+T {IN high: PON down at once (GP up: PMOS off first); 16u against MPH-MPS (on while GN is low): PON at 0.31 V at most (ff_hot); 8u left 0.41 V there} 80 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MNH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 760 0 0 {name=l25 lab=HOLD}
 C {lab_pin.sym} 20 730 0 1 {name=l26 lab=PON}
@@ -82,7 +76,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l41 lab=PON}
 C {lab_pin.sym} 20 1370 0 1 {name=l42 lab=GP}
 C {lab_pin.sym} 20 1430 0 1 {name=l43 lab=PGND}
 C {lab_pin.sym} 20 1400 0 1 {name=l44 lab=PGND}
-T {PMOS turn-on: about 9 mA; sets the hard rising edge (0.5-0.9 ns, 10-90 %) and the approach to threshold, most of the dead time} 80 1390 0 0 0.2 0.2 {}
+T {PMOS turn-on: about 9 mA; sets the hard rising edge (0.5-0.9 ns, 10-90 %) and the approach to threshold, most of the dead time. 12u slowed the hard edge by 0.14-0.22 ns and added as much to the rise/fall delay difference at M = 0.7 (the load-dependent timing error), for no fewer time points} 80 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MPGN l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1560 0 0 {name=l45 lab=NOFF}
 C {lab_pin.sym} 20 1530 0 1 {name=l46 lab=PVDD}
@@ -115,7 +109,3 @@ C {sg13g2_pr/cap_cpara.sym} 0 2520 0 0 {name=C5 model=cparasitic C=3f spiceprefi
 C {lab_pin.sym} 0 2490 0 0 {name=l61 lab=HT}
 C {lab_pin.sym} 0 2550 0 0 {name=l62 lab=PGND}
 T {3f: short local net} 80 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2680 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2650 0 0 {name=l63 lab=PX}
-C {lab_pin.sym} 0 2710 0 0 {name=l64 lab=PGND}
-T {2f: short local net} 80 2670 0 0 0.2 0.2 {}

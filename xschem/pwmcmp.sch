@@ -116,7 +116,7 @@ C {lab_pin.sym} 340 540 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 380 570 0 1 {name=l71 lab=AVSS}
 C {lab_pin.sym} 380 540 0 1 {name=l72 lab=AVSS}
 C {sg13g2_pr/rppd.sym} 620 540 0 0 {name=RA1 w=2e-6 l=134.4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
-T {preamp load A, top: RA1 + RA2 = 96 sq, 25 k: DA/DB near 1.0 V, low enough for the pair to stay saturated with its gate at VTL - 0.15 V and high enough for the second stage; gain gm R about 9; 2 um wide for 0.1 % matching} 560 460 0 0 0.2 0.2 {}
+T {preamp load A, top: RA1 + RA2 = 96 sq, 25 k: DA/DB near 1.0 V at balance, high enough for the second stage (alone, full steering took DA to 2 V, the pair into triode: MKC clamps it); gain gm R about 9; 2 um wide for 0.1 % matching} 560 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 510 0 0 {name=l73 lab=DA}
 C {lab_pin.sym} 620 570 0 0 {name=l74 lab=HA}
 C {sg13g2_pr/rppd.sym} 880 540 0 0 {name=RA2 w=2e-6 l=57.6e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
@@ -167,6 +167,28 @@ C {sg13g2_pr/cap_cpara.sym} 1660 760 0 0 {name=CWVBN model=cparasitic C=3f spice
 T {wire 3f: short} 1600 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1660 730 0 0 {name=l97 lab=VBN}
 C {lab_pin.sym} 1660 790 0 0 {name=l98 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {preamp clamp bias: 5 uA (1:1 with MB0) into MKR and RKC} 40 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 950 0 1 {name=l101 lab=AVDD}
+C {lab_pin.sym} 80 980 0 0 {name=l102 lab=IB}
+C {lab_pin.sym} 120 1010 0 1 {name=l103 lab=VCL}
+C {lab_pin.sym} 120 980 0 1 {name=l104 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 980 0 0 {name=MKR l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clamp replica: VCL = VCS + its Vgs at 5 uA, with MKC's body effect (source near 0.9 V, bulk AVSS)} 300 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 950 0 1 {name=l105 lab=VCL}
+C {lab_pin.sym} 340 980 0 0 {name=l106 lab=VCL}
+C {lab_pin.sym} 380 1010 0 1 {name=l107 lab=VCS}
+C {lab_pin.sym} 380 980 0 1 {name=l108 lab=AVSS}
+C {sg13g2_pr/rppd.sym} 620 980 0 0 {name=RKC w=1e-6 l=620e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {160 k: VCS = 5 uA x RKC = 0.8 of the DA/DB common mode (40 uA x 25 k), a ratio of rppd and of IB copies, so it tracks DA/DB over the corners} 560 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 950 0 0 {name=l109 lab=VCS}
+C {lab_pin.sym} 620 1010 0 0 {name=l110 lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 980 0 0 {name=MKC l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {DA-DB clamp, 8 x MKR: conducts once the lower of DA/DB falls to about VCS, so the higher stays near 1.24 V (ss_cold, 2.7 V) and the pair stays saturated down to VTL - 0.1 V (its gate 35-50 fF, not 0.85 pF in triode); 0.2 CM below its knee at balance: a few % of gain, 2.4 ns more delay at ff_hot} 820 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 950 0 1 {name=l111 lab=DA}
+C {lab_pin.sym} 860 980 0 0 {name=l112 lab=VCL}
+C {lab_pin.sym} 900 1010 0 1 {name=l113 lab=DB}
+C {lab_pin.sym} 900 980 0 1 {name=l114 lab=AVSS}
 C {ipin.sym} 100 1080 0 0 {name=p1 lab=INP}
 C {ipin.sym} 220 1080 0 0 {name=p2 lab=INN}
 C {opin.sym} 340 1080 0 0 {name=p3 lab=OUT}
@@ -177,4 +199,4 @@ C {iopin.sym} 820 1080 0 0 {name=p7 lab=AVSS}
 T {pwmcmp: continuous-time PWM comparator, OUT high while INP > INN. PMOS preamp (2 + 2 units, 200 um2 a side, rppd loads, gain about 9);} 100 1140 0 0 0.25 0.25 {}
 T {NMOS second stage with a PMOS mirror, Y rail to rail; CMOS output inverter. Hysteresis: OUT switches RH across part of RA (no latch: the flip} 100 1170 0 0 0.25 0.25 {}
 T {regenerates only through the preamp loads, a few ns, so the step control follows it). EN low: IB and Y held at AVDD, every current 0, OUT low.} 100 1200 0 0 0.25 0.25 {}
-T {18 sg13_hv MOS. Tail 80 uA, second stage 40 uA, about 0.12 mA at tt.} 100 1230 0 0 0.25 0.25 {}
+T {21 sg13_hv MOS. Tail 80 uA, second stage 40 uA, clamp bias 5 uA, about 0.12 mA at tt. MKC holds DA - DB within about +-0.3 V.} 100 1230 0 0 0.25 0.25 {}

@@ -11,9 +11,9 @@ Chang, "THD of closed-loop analog PWM class-D amplifiers", IEEE TCAS-I, 2008, eq
 carrier, one OTA with a C-R-C T network (two integrations and a zero near 76 kHz: high loop gain at 3 f_in,
 low at fc) and BD modulation, both legs switching in phase at idle.
 
-This is a first cut: every block exists as transistors on the schematic; nothing is drawn yet, and the
-real-number model, the sequencer's own bench and its flow are not built. `signoff/pending` lists every row
-and part that is not met or not built, with its reason.
+Every block exists as transistors on the schematic; nothing is drawn yet, and the real-number model, the
+sequencer's own bench and its flow are not built. `signoff/pending` lists every row and part that is not met
+or not built, with its reason.
 
 ## Block diagram
 
@@ -21,13 +21,13 @@ and part that is not met or not built, with its reason.
             AVDD/AVSS                                              PVDD/PGND
  INP ---+                                                      +--------------+
         |  tnet: Rin 200k, Rfb 400k,       core                |  driver A    |   bridge   OUTA
- INN ---+  C1 - X - C2 (21 pF), Rx 50k  +-----------+   PWMA   |  (dead time, |  16 x      ---+
-        |  SUMP/SUMN -----------------> | ota       | -------> |  HOLD)       |  hbunit       |  32 ohm
+ INN ---+  C1 - X - C2 (21 pF), Rx 50k  +-----------+   PWMA   |  (dead time, |  one       ---+
+        |  SUMP/SUMN -----------------> | ota       | -------> |  HOLD)       |  hbleg        |  32 ohm
         |          ^                    | (CMFB,RST,|   PWMB   |  driver B    |  per leg      |  + 30 uH
         |          | OUTA/OUTB (Rfb)    |  clamp)   | -------> |              |            ---+
         |          +--------------------| pwmcmp x2 |          +--------------+            OUTB
         |                               +-----------+
-        |     bias (beta multiplier, VCM)     ^ TRI, VTH/VTL
+        |     bias (beta multiplier, VCM)     ^ TRI (AVDD/4..AVDD/2), VTH/VTL, VCMO (3/8 AVDD, the OTA's CM)
         |     carrier (0.96 MHz triangle) ----+---- CLK -> lvldn -> CLKD
         |
  EN, RSTN (DVDD) -> wakeseq (RTL, d_cosim) -> BIAS_EN, INT_RST, HOLD -> lvlup x3 (safe while DVDD is absent:
@@ -35,7 +35,7 @@ and part that is not met or not built, with its reason.
                                     +-- CLKD                  READY <- wakeseq
 ```
 
-Leaf cells are xschem schematics in `xschem/` (bias, carrier, ota, tnet, pwmcmp, driver, hbunit, dvddok,
+Leaf cells are xschem schematics in `xschem/` (bias, carrier, ota, tnet, pwmcmp, driver, hbleg, dvddok,
 lvlup, lvldn, decap), each device's size with its reason beside it. The levels above are hand-written SPICE
 in `spice/` (`core` = ota + two pwmcmp, `bridge`, `analog`, `atimbre` = `analog` + the sequencer through
 ngspice's d_cosim). The sequencer is `rtl/wakeseq.sv`. Benches are plain ngspice decks in `benches/`;
@@ -96,11 +96,12 @@ reached the bench's 60-minute limit on the loaded machine (`signoff/pending`).
 On a fresh machine with the tools below:
 
     make main     # the whole circuit at tt: wake-up, static M = 0.7, the 6 kHz tone, idle; prints each figure
-                  # (benches/main.toml: the sign-off configuration plus static and tone; about an hour)
+                  # (signoff sim on the sign-off configuration; about 40 minutes on four cores)
     make test     # builds everything from source, runs pytest and signoff run on each configuration in
                   # signoff/, and prints signoff/pending
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. `make cost` prints what a whole-circuit run
+costs at tt (CPU s per simulated us, points per carrier cycle, PSP count; `doc/notes/whole-circuit-speed.md`).
 
 ## Tools
 
@@ -115,6 +116,6 @@ under $PDK_ROOT (default /opt/pdk).
 
 ## Documents
 
-- `docs/review.md`: the plan's design-review findings DR1-DR12 and the test or run that shows each.
-- `doc/design_review.rst`: cases from a second review of the plan and what became of each.
-- `docs/notes/`: one note per design failure met, with its cause and fix.
+- `doc/design_review.rst`: every review finding (DR1-DR12, R2-1 to R2-4, FC1-FC12, AR1-AR5) with the test or
+  run that shows it and its state.
+- `doc/notes/`: one note per design failure met, with its cause and fix.

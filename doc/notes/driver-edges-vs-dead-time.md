@@ -19,3 +19,10 @@ mV at M = 0.7 and 15-55 mV at idle. Open: a 2-3 ns edge with a short approach ne
 (strong to the threshold, weak on the plateau), more devices than the 14 the driver may use. Runs: `driver` bench at the
 four points above on the schematic of this change (after commit 501b19a); the 4u variant at tt and ss_cold
 (development copy).
+
+**Later:** slower turn-on devices bought few time points and cost timing. MNGP and MPGN at 10u: idle edges
+0.71 / 1.05 ns at tt, 220 points per edge at trtol 7 against 231, but 2.04 ns of rising-edge non-overlap at
+ss, 85 C (over budget). MNGP at 12u in the 12-MOS driver: 1.53 ns there, hard edge 0.70 ns at tt, but the
+difference of the rise and fall delays at M = 0.7 (the load-dependent timing error of AR2) grew from 1.94 to
+2.34 ns (tt) and from 2.94 to 3.52 ns (ss_cold), for 224 points per edge against 232: MNGP stays 16u.
+`driver` bench at tt, ss_cold and ss, 85 C, trtol 1 and 7 (development copies), after commit db17dae.

@@ -14,5 +14,10 @@ preamp load 27 k (gain about 10), cross ratio 1.08: sigma 0.31 mV, A-B 3 sigma 1
 <= 20 ns, and the static hysteresis at ss_cold is only about 3 mV (DC sweep; 6.1 mV on a 10 kHz ramp). A
 cascode between the input pair and its load, to hide the pair's drain capacitance, is the next step.
 
+**Later:** the comparator was redesigned (resistor-loaded preamp with a switched tap for hysteresis, a second
+stage, 2 x 100u/1u input devices a side; then a clamp in its first stage): delay 13.1-17.8 ns, hysteresis
+6.2-7.4 mV, A-B offset 3 sigma 2.66 mV (`pwmcmp-offset-length-mismatch.md`,
+`carrier-slope-comparator-triode.md`).
+
 Runs: fixed-seed mismatch decks of the comparator (20 samples at ss_cold) and a 1 MHz triangle deck at
 ss_cold, in the first cut's development, commit f29bd0f.

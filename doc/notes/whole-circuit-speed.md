@@ -1,31 +1,32 @@
-# Whole-circuit runs too slow for the CI budget
+# Whole-circuit runs: 6.1 s of CPU per simulated us at tt, against a budget of 2.5
 
-**Seen:** the static deck (the analog level, 360 sg13_hv MOS, about 3000 equations) at tt, first 25 us
-(release at 18 us), one ngspice thread each, four or five runs sharing the machine:
+**How it is read:** `make cost` runs `benches/cost.sp` (the idle deck's circuit, released at 8 us) and reads
+ngspice's `rusage` at release + 5 us and release + 15 us; `atimbre/cost.py` prints the segment's figures.
 
-| settings | package model | time for 25 us |
-|---|---|---|
-| gear, reltol 1e-4, trtol 1 | 50 mohm + 1 nH | 585 s |
-| same | + 0.5 pF lead capacitance | 685 s |
-| same | + 10 ohm across the 1 nH | 387 s |
-| gear, reltol 3e-4, trtol 1 | + 10 ohm across the 1 nH | 263 s |
-| gear, reltol 1e-4, trtol 1, KLU | + 10 ohm across the 1 nH | 311 s |
-| gear, reltol 1e-4, trtol 2 | + 10 ohm across the 1 nH | 304 s |
+**Seen:**
 
-Every setting with the default trtol (7) stopped early (`timestep-too-small-at-flips.md`). Each Newton
-iteration costs about 1.5 ms (matrix load 80 %); the run spends its points in bursts of 150-300 at each
-event: both carrier edges, the two PWM comparators' flips and, after release, each bridge edge.
+| circuit | PSP | CPU s per us | points per carrier cycle | iterations per point | ms per iteration |
+|---|---|---|---|---|---|
+| first cut (profile of the `idle` deck) | 364 | 16.8 | 2270 | | 1.76 |
+| blocks redesigned, 16 pF carrier (`cost` at tt, machine loaded) | 211 | 9.1 | 1975 | 3.15 | 1.55 |
+| this change: 48 pF carrier, 12-MOS driver, clamped comparators (`cost` at tt, two other runs on the machine) | 215 | 6.1 | 1901 | 3.12 | 1.07 |
 
-**Cause:** the die rails, joined to the board only through the pins' 1 nH, ring at GHz after every edge
-(the die's common mode against the board's ground has almost no capacitance), and the step control
-follows the ringing; each comparator flip takes tens of ps steps.
+The last row is `make cost` on the cells of the change after commit db17dae; the same runs take 30-50 % more
+CPU per us with all eight cores busy (the `static` deck, 92 us, took about 21 minutes a point at tt and at
+ss_cold with six to eight runs on the machine).
 
-**Fix so far:** the package model's inductor carries its loss at GHz as 10 ohm across the 1 nH (inductive
-below 1.6 GHz; the bounce at the bridge edges changed from -1.40 V to -1.29 V on OUTA), and the runs use
-reltol 3e-4 with trtol 1: about 10 s per simulated us at tt. reltol 3e-4 did not hold every run
-(`timestep-too-small-at-flips.md`); with reltol 1e-4, trtol 1 and KLU a run takes about 15 s per us alone
-and up to 20 s per us on a machine loaded with eight runs: in the CI runs of commits 7ccef82 and 98ed6ba a
-static point (105 us) took over 30 minutes, wakeup (50 us) about 13 minutes, idle (65 us) about 15. The CI budget (about 45 whole-circuit runs
-of up to 210 us in 45 minutes on 8 cores) needs about 4 s per us: `signoff/pending` lists the rows that
-wait for it; static and tone stay out of the sign-off configuration until then (`make main` runs them). Open: fewer events per cycle and lighter cells (the carrier has 81 MOS), and the bridge
-edges' bounce (below -1.2 V on OUTA at the falling edge, through the NMOS body diode and the PGND pin).
+**Where the points go** (`static` deck at tt, 85 C, accepted points per carrier cycle, from its raw file):
+about 410 at each of the four bridge edges per cycle (the PWM comparator's flip, the driver's gate-sensing
+sequence, the leg's edge and the die rails ringing on the package; `driver-points-per-edge.md`), about 140 at
+each of the carrier's two turnarounds, and some 200 elsewhere.
+
+**Cause:** at reltol 1e-4 and trtol 1 every node that changes state costs 20-30 points, and the edge
+sequences are long; ngspice's charge tolerance (chgtol 1e-14 C) holds the near-zero charges of pins and
+junctions to an absolute floor, so the ringing after each edge is followed down to microvolts. trtol 7 and
+chgtol 1e-12 each halve the driver bench's points, but the whole circuit stops with 'timestep too small' under
+either (`timestep-too-small-at-flips.md`).
+
+**Fix so far:** 364 -> 215 PSP (the static blocks and the carrier lighter, the bridge as two `hbleg` cells),
+which took the iteration from 1.76 to about 1.1 ms. **Open:** the budget of 2.5 s per us (4 at most) needs the
+points per cycle roughly halved: flips that the default step control (trtol 7) follows in the carrier and
+the comparators, or fewer sequential transitions per bridge edge (`signoff/pending`, whole_circuit_speed).
