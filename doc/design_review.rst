@@ -50,7 +50,7 @@ First review of the plan
    * - DR7
      - pop from offsets, unseen without mismatch
      - ``offset`` prints pop_mv from EN through release; project row ``offset_pop`` (30 samples, ss_cold)
-     - built; see ``signoff/pending`` for the 30-sample run
+     - built and met in the test run of commit 02c038d: offset -8.4 / +6.9 mV (3 sigma of 30 samples, ss_cold), pop at most 9.6 mV
    * - DR8
      - shifters at AVDD 3.6 V with DVDD 1.08 V
      - ``lvl`` at every corner with AVDD 2.7 and 3.6 V
@@ -184,15 +184,15 @@ Figures are from the schematic of this change, from the runs named in the README
    * - FC10
      - (noted) wake-up rows cannot see an open loop
      - dc_gain, gain_6k and the 30-sample ``offset`` in CI
-     - built (see ``signoff/pending`` for the offset rows)
+     - built: dc_gain and gain_6k met, offset_pop met over 30 samples (test run of commit 02c038d)
    * - FC11
      - the whole circuit did not start from the supply ramp at tt, -20 C
      - ``static`` at every corner and both temperature ends, ``wakeup`` at every corner; the ``crossings`` target
-     - static and wakeup start at every point run (README); ``crossings`` not built
+     - static and wakeup start at every corner and temperature end (test run of commit 02c038d); ``crossings`` not built
    * - FC12
      - THD 0.17 % on the transistors, bursts at zero crossings
      - ``tone`` prints thd_pct (row tone_thd); measurement test ``tests/test_measure.py`` (harmonics)
-     - open: 0.074 % at tt; the bursts remain (``doc/notes/tone-thd-zero-crossing-bursts.md``)
+     - open: 0.075 % at tt (test run of commit 02c038d); the bursts remain (``doc/notes/tone-thd-zero-crossing-bursts.md``)
    * - AR1
      - carrier slowed 20 % by the new window
      - charge current from AVDD/RSET x 5/8, recentred
@@ -204,7 +204,7 @@ Figures are from the schematic of this change, from the runs named in the README
    * - AR3
      - small comparator pairs would pop
      - input devices 2 x 100u/1u a side (``xschem/pwmcmp.sch``); ``offset_pop`` over 30 samples
-     - built; see the offset rows
+     - built: offset_pop at most 9.6 mV over 30 samples (test run of commit 02c038d)
    * - AR4
      - CI arithmetic left benches out
      - ``make cost`` and the CI time

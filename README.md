@@ -46,50 +46,50 @@ the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold
 
 ## Results
 
-From `signoff run signoff/atimbre.toml` in the run of the test command (`.ci/run`, which calls `make test`) on commit cceae44 in a fresh clone with an empty HOME, 22 December 2026: it ended SIGNOFF OPEN after 20.4 minutes on 8 cores, with one other simulation sharing the machine (the same table as the run of eb476b1), copied from its `build/signoff/atimbre/spec/table.md`; every figure is from the schematic (xschem netlists of the leaf cells, no layout, no model). Rows that are not in this table or show no figure stand in `signoff/pending`.
+From `signoff run signoff/atimbre.toml` in the run of the test command (`.ci/run`, which calls `make test`) on
+commit 02c038d in a fresh clone with an empty HOME, 23 December 2026: it ended SIGNOFF OPEN after 49.9
+minutes on 8 cores (the budget is 45: `signoff/pending`, whole_circuit_speed); copied from its `build/signoff/atimbre/spec/table.md`. Every figure is from the
+schematic (xschem netlists of the leaf cells, no layout, no model). Rows that show no figure, or are missed,
+stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | THD at 6 kHz, M = 0.7, into 32 ohm + 30 uH (real-number model, block parameters from the same corner) | at most 0.05 |  | % |  |  |  | not measured |
-| carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 1.2317 | MHz | ff_hot temp=-20 vdd=3.6 | 0.81193 | 1.2317 | met on the schematic |
-| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 68.342 | deg | ff_hot | 68.342 | 80.42 | met on the schematic |
-| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 31.656 | us | ss_cold | 21.474 | 31.656 | met on the schematic |
-| largest carrier-averaged differential output during wake-up | at most 30 | 5.0321e-07 | mV | ss_cold | 3.25e-07 | 5.0321e-07 | met on the schematic |
-| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 |  | mV |  |  |  | not measured |
-| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 |  | % |  |  |  | not measured |
-| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.7841 | mA | tt | 0.7841 | 0.7841 | met on the schematic |
-| AVDD + PVDD current with EN low | at most 1 | 0.34415 | uA | ff_hot | 0.34415 | 0.34415 | met on the schematic (stretch) |
+| carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 0.79137 | MHz | ss_cold temp=85 vdd=3.6 | 0.79137 | 1.1815 | met on the schematic |
+| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 82.63 | deg | ff_hot | 82.63 | 91.399 | met on the schematic |
+| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.352 | us | ss_cold | 16.031 | 23.352 | met on the schematic |
+| largest carrier-averaged differential output during wake-up | at most 30 | 4.4983e-07 | mV | ss_cold | 3.2871e-07 | 4.4983e-07 | met on the schematic |
+| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -8.419 | mV | ss_cold, 3sigma of 30 samples | -8.419 | 6.8622 | met on the schematic |
+| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.024 | % | ss_cold temp=85 | 91.024 | 95.048 | met on the schematic |
+| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.91793 | mA | tt | 0.91793 | 0.91793 | met on the schematic |
+| AVDD + PVDD current with EN low | at most 1 | 0.3619 | uA | ff_hot | 0.3619 | 0.3619 | met on the schematic (stretch) |
 | model against extracted transistors: differential duty cycle (leg A minus leg B) at static M = 0.7, over 100 carrier cycles | at most 0.005 |  |  |  |  |  | not measured |
-| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 |  | dB |  |  |  | not measured |
-| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 |  | % |  |  |  | not measured |
-| OTA common-mode feedback loop phase margin | at least 45 | 71.267 | deg | ff_hot | 71.267 | 76.292 | met on the schematic |
-| carrier cycles, of 50 at static M = 0.7, with an extra edge or a differential duty cycle off the mean by more than 0.01 | at most 0 |  |  |  |  |  | not measured |
+| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0027723 | dB | tt | 0.0027723 | 0.0027723 | met on the schematic |
+| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.32457 | % | ss_cold temp=85 | 0.30811 | 0.32457 | met on the schematic |
+| OTA common-mode feedback loop phase margin | at least 45 | 72.827 | deg | ff_hot | 72.827 | 77.243 | met on the schematic |
+| carrier cycles, of 50 at static M = 0.7, with an extra edge or a differential duty cycle off the mean by more than 0.01 | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
 | beta multiplier: EN to 90 % of its final current, from all nodes at 0 V | at most 10 | 0.13123 | us | ss_cold | 0.091972 | 0.13123 | met on the schematic |
 | self-checking bench of the sequencer around the loop model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are x or z after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 |  | mV |  |  |  | not measured |
-| dc_gain at the ends of the input common-mode range | at most 2 |  | % |  |  |  | not measured |
-| pwm_stable at the ends of the input common-mode range | at most 0 |  |  |  |  |  | not measured |
+| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 9.6459 | mV | ss_cold sample 16 | 0.47317 | 9.6459 | met on the schematic |
+| dc_gain at the ends of the input common-mode range | at most 2 | 0.31989 | % | ss_cold vcm_in=0.8 | 0.31986 | 0.31989 | met on the schematic |
+| pwm_stable at the ends of the input common-mode range | at most 0 | 0 |  | ss_cold vcm_in=0.8 | 0 | 0 | met on the schematic |
+| THD at 6 kHz, M = 0.7, transistors: carrier-averaged output over one period, harmonics 2-7 | at most 0.05 | 0.075344 | % | tt | 0.075344 | 0.075344 | missed on the schematic |
+| OTA output clamp current into the first stage with VOP at VTH and VON at VTL (and the reverse) | at most 10 | 0.49572 | nA | ff_hot | 9.9562e-06 | 0.49572 | met on the schematic |
+| triangle slope over each tenth of its swing against its mean, both comparators on TRI at the M = 0.7 levels, at both supply and temperature ends | at most 1 | 1.3127 | % | ff_hot temp=85 vdd=2.7 | 0.28981 | 1.3127 | missed on the schematic |
+| PWM comparator delay, worst of rise and fall over the triangle's span | at most 20 | 17.865 | ns | ff_hot vdd=2.7 | 13.103 | 17.865 | met on the schematic |
+| PWM comparator delay variation over VTL - 0.15 V .. VTH + 0.15 V | at most 1 | 0.104 | ns | ff_hot vdd=3.6 | 0.062 | 0.104 | met on the schematic |
+| PWM comparator hysteresis | at least 5, at most 10 | 6.1643 | mV | ss_cold vdd=3.6 | 6.1643 | 7.3771 | met on the schematic |
+| input levels, from the clamp below VTL to the clamp above VTH, at which the comparator decides wrongly | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
+| level shifters and dvddok: unsafe outputs while DVDD is absent, and shifter edges slower than 50 ns | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 
-Read beside it: the wake-up pop is below 1 nV because the run has no mismatch and both legs switch in
-phase (the pop from offsets needs the 30-sample `offset` run, pending).
-
-The static bench, not yet in the sign-off configuration, ran in the full test run of commit 98ed6ba (same
-circuit; schematic). Points that finished, each against efficiency >= 80 %, dc_gain <= 2 %, pwm_stable = 0:
-
-| point | eff_pct | gain_err_pct | unstable_cycles |
-|---|---|---|---|
-| tt, 85 C | 93.1 | 0.72 | 0 |
-| ss_cold, -20 C | 92.8 | 0.47 | 0 |
-| ss_cold, 85 C | 91.0 | 1.29 | 0 |
-| ff_hot, 85 C | 94.2 | 0.56 | 0 |
-| ss_cold, input common mode 0.8 V | 92.8 | 0.47 | 0 |
-
-Not finished there: tt at -20 C stopped with 'timestep too small' 0.9 us into the run, ff_hot at -20 C
-reached the bench's 60-minute limit on the loaded machine (`signoff/pending`).
+Read beside it: the wake-up pop is below 1 nV because `wakeup` runs without mismatch and both legs switch in
+phase; the pop from offsets is `offset_pop`, from the 30-sample mismatch run. `carrier_slope` is judged at both
+supply and temperature ends of each corner. The `driver` bench is not run by `signoff run`, since no row reads
+it; its figures (dead time, edges, efficiency, bounce, points per edge) are in `doc/notes/driver-*.md`.
 
 ## Commands
 

@@ -15,6 +15,10 @@ The last row is `make cost` on the cells of the change after commit db17dae; the
 CPU per us with all eight cores busy (the `static` deck, 92 us, took about 21 minutes a point at tt and at
 ss_cold with six to eight runs on the machine).
 
+The test run of commit 02c038d (every whole-circuit bench in the sign-off configuration: 8 static points, tone,
+3 wakeup, idle, powerdown, 30 offset samples, with a 5 ns maximum step) took 49.9 minutes on 8 cores, 286 CPU
+minutes, against 45; the `tone` run alone (195 us at tt) took about 35 minutes of it.
+
 **Where the points go** (`static` deck at tt, 85 C, accepted points per carrier cycle, from its raw file):
 about 410 at each of the four bridge edges per cycle (the PWM comparator's flip, the driver's gate-sensing
 sequence, the leg's edge and the die rails ringing on the package; `driver-points-per-edge.md`), about 140 at
