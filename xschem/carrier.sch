@@ -16,7 +16,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l1 lab=EN}
 C {lab_pin.sym} 120 70 0 1 {name=l2 lab=AVDD}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=ENB}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=AVDD}
-T {EN inverter: ENB drives the three power-down pull-downs (VG, TRI, CLK)} 150 40 0 0 0.2 0.2 {}
+T {EN inverter: ENB drives the power-down pull-downs of VG and TRI (CLK is held low through Q by MCR)} 150 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 100 0 0 {name=l5 lab=EN}
 C {lab_pin.sym} 640 70 0 1 {name=l6 lab=ENB}
@@ -86,7 +86,7 @@ T {1 pF: VCMO is the OTA's CMFB reference and the V-I reference} 670 680 0 0 0.2
 C {sg13g2_pr/rppd.sym} 1140 740 0 0 {name=RSET w=1e-6 l=1105e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 710 0 0 {name=l41 lab=AVDD}
 C {lab_pin.sym} 1140 770 0 0 {name=l42 lab=VS}
-T {RSET, rppd 1105u x 1u, 285 k at tt: Iref = (5/8) AVDD / RSET = 7.2 uA at 3.3 V; its length sets f (about 0.97 MHz at tt, centred between the ss_cold and ff_hot ends; 1125u with the CLK driver and its longer valley decision left ss_cold at 0.7785 MHz)} 1190 680 0 0 0.2 0.2 {}
+T {RSET, rppd 1105u x 1u, 285 k at tt: Iref = (5/8) AVDD / RSET = 7.2 uA at 3.3 V; its length sets f (0.958 MHz at tt, centred between the ss_cold and ff_hot ends; 1125u with the CLK driver and its longer valley decision left ss_cold at 0.7785 MHz)} 1190 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 740 0 0 {name=MAT l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 740 0 0 {name=l43 lab=IB}
 C {lab_pin.sym} 1680 710 0 1 {name=l44 lab=AVDD}
@@ -326,7 +326,7 @@ T {25 um: four PMOS gates} 3270 2600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 2980 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 2950 0 0 {name=l187 lab=ENB}
 C {lab_pin.sym} 100 3010 0 0 {name=l188 lab=AVSS}
-T {50 um: three pull-downs} 150 2920 0 0 0.2 0.2 {}
+T {50 um: two pull-downs and the inverter} 150 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 620 2980 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 620 2950 0 0 {name=l189 lab=CT}
 C {lab_pin.sym} 620 3010 0 0 {name=l190 lab=AVSS}

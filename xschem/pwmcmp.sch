@@ -199,4 +199,4 @@ C {iopin.sym} 820 1080 0 0 {name=p7 lab=AVSS}
 T {pwmcmp: continuous-time PWM comparator, OUT high while INP > INN. PMOS preamp (2 + 2 units, 200 um2 a side, rppd loads, gain about 9);} 100 1140 0 0 0.25 0.25 {}
 T {NMOS second stage with a PMOS mirror, Y rail to rail; CMOS output inverter. Hysteresis: OUT switches RH across part of RA (no latch: the flip} 100 1170 0 0 0.25 0.25 {}
 T {regenerates only through the preamp loads, a few ns, so the step control follows it). EN low: IB and Y held at AVDD, every current 0, OUT low.} 100 1200 0 0 0.25 0.25 {}
-T {21 sg13_hv MOS. Tail 80 uA, second stage 40 uA, clamp bias 5 uA, about 0.12 mA at tt. MKC holds DA - DB within about +-0.3 V.} 100 1230 0 0 0.25 0.25 {}
+T {21 sg13_hv MOS. Tail 80 uA, second stage 40 uA, clamp bias 5 uA, about 0.13 mA at tt. MKC holds DA - DB within about +-0.3 V.} 100 1230 0 0 0.25 0.25 {}

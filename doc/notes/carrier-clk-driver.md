@@ -31,7 +31,7 @@ Three consequences needed fixing:
 - **f moved down** with the longer valley decision: 0.7785 MHz at ss_cold, 85 C, 3.6 V with RSET
   1125u. RSET 1125u -> 1105u recentres it.
 
-**Result** (`carrier` bench, schematic, the change after commit db17dae, on the 48 pF carrier; tt, ss_cold, ff_hot with every
+**Result** (`carrier` bench, schematic of commit 02c038d; tt, ss_cold, ff_hot with every
 `at` point) (freq MHz, slope_dev_pct; the 48 pF carrier's slope in brackets):
 
 | corner | nominal | -20 C, 2.7 V | -20 C, 3.6 V | 85 C, 2.7 V | 85 C, 3.6 V |

@@ -29,7 +29,7 @@ per comparator, intrinsic to the pair.
 
 **Fix, part 2 (carrier).** CT 16 -> 48 pF (six 73u x 73u cap_cmim) with every charging current tripled
 (MSK 12 fingers, MUP 24, MUC 54u, SP1 24u, SP2 6u), so f is unchanged by the ratio; RSET 1085u -> 1125u
-recentres f after the lighter comparator load. `carrier` bench with both changes (on db17dae), tt, ss_cold,
+recentres f after the lighter comparator load. `carrier` bench with both changes (db17dae with this carrier and clamp, a state not committed: commit 02c038d carries the clamp and the carrier of `carrier-clk-driver.md`), tt, ss_cold,
 ff_hot at every supply and temperature end: freq 0.7886-1.1851 MHz (inside 0.7875-1.1875 at all 12
 points, by 0.14 % and 0.2 %; tt 0.950-0.966), slope_dev_pct 1.06 % (tt), 1.43 % (ss_cold), 1.27 % (ff_hot),
 1.06-1.49 % over all 15 points, against 3.92 % before; osc_start_us 1.4-2.0 (1.1 before: the V-I loop

@@ -13,5 +13,4 @@ ns (ff_hot) and 0.033 ns (ss, 85 C) for A's edge 0, 1, 2 or 5 ns before or after
 first cut reads 0.039 ns at tt in an earlier form of the bench. At about 0.0041 % of THD per ns this is below
 0.0002 %: the coincident edges do not disturb each other through the drivers, the bridge and the rails (now
 82-127 mV of bounce at M = 0.7, 0.19-0.31 V in the first cut), so FC12's bursts are to be looked for
-elsewhere. Runs: `driver` bench at the four points above on the schematic of this change (after commit
-501b19a); the first cut at tt in the earlier form of the bench.
+elsewhere. Runs: `driver` bench at the four points above on the schematic of commit db17dae; the first cut at tt in the earlier form of the bench.

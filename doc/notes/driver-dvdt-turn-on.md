@@ -11,4 +11,4 @@ draws about 2 I(MPGN) out of GP, and the held gate dips by that current times MP
 
 **Fix:** MPGP 160u (34 ohm): GP stays within 0.32 V of PVDD; MNGN 32u keeps GN below 0.21 V on the other edge.
 Largest overlap of the forward currents 0.80 mA (1.0 % of the on current) at ff_hot, 0.04 mA at tt; `driver`
-bench on the schematic of this change (after commit 501b19a).
+bench on the schematic of commit db17dae.

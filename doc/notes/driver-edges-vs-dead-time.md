@@ -17,7 +17,7 @@ the hard edge at M = 0.7, 0.27-0.40 ns on the soft edge (set by the load current
 and ss at 85 C. Faster edges only shorten the current-dependent timing error td + tr/2. The bounce is 82-127
 mV at M = 0.7 and 15-55 mV at idle. Open: a 2-3 ns edge with a short approach needs a two-step gate drive
 (strong to the threshold, weak on the plateau), more devices than the 14 the driver may use. Runs: `driver` bench at the
-four points above on the schematic of this change (after commit 501b19a); the 4u variant at tt and ss_cold
+four points above on the schematic of commit db17dae; the 4u variant at tt and ss_cold
 (development copy).
 
 **Later:** slower turn-on devices bought few time points and cost timing. MNGP and MPGN at 10u: idle edges

@@ -2,7 +2,7 @@
 
 **Seen:** `driver` bench, accepted points from 0.5 ns before each IN crossing to 20 ns after it (pts_edge_mean),
 on commit db17dae: 438 (tt), 418 (ss_cold), 438 (ff_hot) at trtol 1; 231.5, 221.2 and 234.5 with trtol 7 (a
-development copy of the bench). The 12-MOS driver of this change (after commit db17dae): 437.5, 419.2 and
+development copy of the bench). The 12-MOS driver of commit 02c038d: 437.5, 419.2 and
 436.7 at trtol 1; 231.7, 222.0 and 233.5 at trtol 7. Of these, pts_edge_head_mean (up to 6 ns after the
 crossing) is 356 / 336 / 357 at trtol 1 and 183 / 174 / 186 at trtol 7; the rest, pts_edge_tail_mean, is 72-83
 and 48. The floor set by the bench's 1 ns maximum step is 21 per window.

@@ -11,5 +11,4 @@ and MPB fight MNK. At ss_cold the PMOS pair is weak against the NMOS.
 the fight sees MNK and MNS in series and NOFF reaches 2.6 V at ss_cold; the fight current goes into PON, which
 rises only once MNS lets go (GN near its threshold), so it cannot turn the PMOS on early. When IN rises, PON
 is pulled low by MNA first, and MNK then pulls NOFF down through it once GP is high, as before. Rising-edge
-non-overlap 1.49 ns at ss_cold, 1.66 ns at ss, 85 C; `driver` bench on the schematic of this change (after
-commit 501b19a).
+non-overlap 1.49 ns at ss_cold, 1.66 ns at ss, 85 C; `driver` bench on the schematic of commit db17dae.

@@ -12,7 +12,7 @@ rise, so no sizing serves both.
 **Fix:** separate IN devices for the two chains (MPB to NOFF, MPA to PON's chain), sharing only the HOLD
 device MPH; NOFF's pull-down is MNK alone, gated by GP (`driver-sense-fight.md`). 13 MOS. Gate non-overlap
 0.51 ns (tt) and 0.28 ns (ff_hot) at its smallest; `driver` bench at tt, ss_cold, ff_hot and ss_cold at 85 C
-on the schematic of this change (after commit 501b19a).
+on the schematic of commit db17dae.
 
 **Later (12 MOS):** PON's pull-up no longer needs an IN device of its own: MPS hangs from HT (under MPH
 only), and IN high pulls PON low through MNA (16u) against MPH-MPS while GN is still low. The drag above came
@@ -22,4 +22,4 @@ reaches it. The fight is ratioed and lasts until GN passes PVDD - |Vtp| (1-2 ns)
 The PON pull-up is a 2-stack, so the rising-edge non-overlap fell from 0.89 to 0.78 ns (tt) and from 1.49 to
 1.22 ns (ss_cold), 1.33 ns at ss, 85 C; smallest 0.33 ns (ff_hot). Idle current 0.149 mA (tt) and 0.170 mA
 (ff_hot), 0.01 mA more than with MPA (the fight). IN's gate load falls from 40u to 32u. `driver` bench at tt,
-ss_cold and ff_hot and at ss, 85 C (development copy) on the schematic of this change (after commit db17dae).
+ss_cold and ff_hot and at ss, 85 C (development copy) on the schematic of commit 02c038d.

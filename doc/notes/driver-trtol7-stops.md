@@ -5,7 +5,7 @@
 between 17.6 and 23.8 us: MNGP and MPGN 48u (tt), MPGP 240u or 320u
 with MNGN 64u (tt), Miller capacitors of 1-4 pF from GP and GN to OUT (tt), MPH 48u with slower turn-on (tt),
 MNGP 12u in the 12-MOS driver (ff_hot), MNA 12u in the 12-MOS driver (ff_hot); and with both drivers replaced
-by ideal smooth gate sources (three of seven runs at tt). The driver of this change finishes at tt, ss_cold and
+by ideal smooth gate sources (three of seven runs at tt). The driver of commit 02c038d finishes at tt, ss_cold and
 ff_hot at trtol 7 and at trtol 1; so did commit db17dae.
 
 **Cause:** two events where one step of tens of ps to 1 ns carries the circuit into an exponential: (1) after
@@ -15,6 +15,6 @@ NMOS body diode (OUT at -1 to -2 V on the die), at 30-40 ps steps. Newton then f
 The ideal-gate runs show that neither needs the driver; the Miller capacitors made (2) worse (GN pulled to
 -1.2 V, GP held near the PMOS threshold by OUT's fall).
 
-**Fix:** none in the cell; the driver of this change keeps the soft edge's turn-off (MPGP 160u, MNGN 32u) that
+**Fix:** none in the cell; the driver of commit 02c038d keeps the soft edge's turn-off (MPGP 160u, MNGN 32u) that
 finishes. Open for the bench: a breakpoint or a bounded step at each input edge. Runs: `driver` bench
 (development copies, trtol 7) at tt, ss_cold and ff_hot, after commit db17dae.

@@ -24,7 +24,7 @@ inverters) carried 2 fF; they now carry the 20 fF of their route to the latch. W
 run that had stopped at 10 us at reltol 3e-4 passed that point, but the same setting stopped elsewhere, so
 the simulator settings above are what holds the runs.
 
-**Tried again with the redesigned blocks** (the cells of the change after commit db17dae: 48 pF carrier,
+**Tried again with the redesigned blocks** (a working state between commits db17dae and 02c038d: 48 pF carrier before `carrier-clk-driver.md`,
 clamped comparator first stage, 12-MOS driver): trtol 7 with `set xtrtol=7` (so that the d_cosim decks take it
 too) stopped the `tone` deck at tt at 14.0 us, the `cost` deck at tt at 10.9 us (both after release) and
 `wakeup` at ss_cold at 21.0 us, each with 'trouble with node xpk_avdd.mid' (the AVDD package node) or no node
@@ -33,7 +33,7 @@ in the earlier try with the 16 pF carrier, of the OTA's bias device MB4; trtol 1
 halved the driver bench's points, `driver-points-per-edge.md`) stopped `tone` at tt at 10.4 us the same way.
 The block benches (carrier, driver) finish at trtol 7; the whole circuit does not, so trtol 1 stays.
 
-**At trtol 1 too, with mismatch:** the 30-sample `offset` run at ss_cold (the 48 pF carrier of this change,
+**At trtol 1 too, with mismatch:** the 30-sample `offset` run at ss_cold (the 48 pF carrier before `carrier-clk-driver.md`, a working state between commits db17dae and 02c038d,
 20 ns maximum step) lost 12 of its 30 samples to 'timestep too small' at 10.3-36.9 us, the AVDD package node
 named; 'singular matrix' warnings at the carrier's REF divider resistor came before some of them, and
 rshunt = 1e12 removed the warnings but not the stops (7 of 8 samples still stopped). Every stop came 600-615 ns

@@ -9,9 +9,9 @@ ngspice's `rusage` at release + 5 us and release + 15 us; `atimbre/cost.py` prin
 |---|---|---|---|---|---|
 | first cut (profile of the `idle` deck) | 364 | 16.8 | 2270 | | 1.76 |
 | blocks redesigned, 16 pF carrier (`cost` at tt, machine loaded) | 211 | 9.1 | 1975 | 3.15 | 1.55 |
-| this change: 48 pF carrier, 12-MOS driver, clamped comparators (`cost` at tt, two other runs on the machine) | 215 | 6.1 | 1901 | 3.12 | 1.07 |
+| working state before 02c038d: 48 pF carrier, 12-MOS driver, clamped comparators (`cost` at tt, two other runs on the machine) | 215 | 6.1 | 1901 | 3.12 | 1.07 |
 
-The last row is `make cost` on the cells of the change after commit db17dae; the same runs take 30-50 % more
+The last row is `make cost` on a working state between commits db17dae and 02c038d (the 48 pF carrier before `carrier-clk-driver.md`, 20 ns maximum step); the same runs take 30-50 % more
 CPU per us with all eight cores busy (the `static` deck, 92 us, took about 21 minutes a point at tt and at
 ss_cold with six to eight runs on the machine).
 
