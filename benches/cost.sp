@@ -15,9 +15,9 @@ rinn in_s inn 1k
 save v(xdut.clk)
 * the segment: from release + 5 us (13 us) to release + 15 us (23 us)
 stop when time gt 13u
-* maximum step 5 ns: with 20 ns a step could run into the carrier comparator's flip at a turnaround, from
+* maximum step 3 ns: a longer step can run into a comparator's flip or a leg's body-diode turn-on, from
 * which Newton does not recover (doc/notes/timestep-too-small-at-flips.md)
-tran 1n 23u 0 5n uic
+tran 1n 23u 0 3n uic
 rusage all > cost_a.txt
 delete all
 resume

@@ -15,9 +15,9 @@ rinn in_s inn 1k
 
 .control
 save v(bias_en) v(hold) v(outa) v(outb) v(xdut.clk)
-* maximum step 5 ns: with 20 ns a step could run into the carrier comparator's flip at a turnaround, from
+* maximum step 3 ns: a longer step can run into a comparator's flip or a leg's body-diode turn-on, from
 * which Newton does not recover (doc/notes/timestep-too-small-at-flips.md)
-tran 1n 42u 0 5n uic
+tran 1n 42u 0 3n uic
 write offset.raw v(bias_en) v(hold) v(outa) v(outb) v(xdut.clk)
 .endc
 .end

@@ -11,9 +11,9 @@ rinn in_s inn 1k
 
 .control
 save vavdd#branch vpvdd#branch v(outa) v(outb)
-* maximum step 5 ns: with 20 ns a step could run into the carrier comparator's flip at a turnaround, from
+* maximum step 3 ns: a longer step can run into a comparator's flip or a leg's body-diode turn-on, from
 * which Newton does not recover (doc/notes/timestep-too-small-at-flips.md)
-tran 1n 20u 0 5n uic
+tran 1n 20u 0 3n uic
 let isupply = -(vavdd#branch + vpvdd#branch) * 1e6
 meas tran ipd_ua avg isupply from=10u to=20u
 meas tran outa_max_v max v(outa) from=10u to=20u

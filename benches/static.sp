@@ -16,9 +16,9 @@ rinn inn_s inn 1k
 
 .control
 save v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk) v(pvdd0) vpvdd#branch vload#branch
-* maximum step 5 ns: with 20 ns a step could run into the carrier comparator's flip at a turnaround, from
+* maximum step 3 ns: a longer step can run into a comparator's flip or a leg's body-diode turn-on, from
 * which Newton does not recover (doc/notes/timestep-too-small-at-flips.md)
-tran 1n 92u 0 5n uic
+tran 1n 92u 0 3n uic
 write static.raw v(hold) v(outa) v(outb) v(inp) v(inn) v(xdut.clk) v(pvdd0) vpvdd#branch vload#branch
 .endc
 .end

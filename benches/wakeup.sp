@@ -13,9 +13,9 @@ rinn in_s inn 1k
 
 .control
 save v(en) v(ready) v(outa) v(outb) v(inp) v(inn) v(xdut.xana.clk) v(pvdd0) vavdd#branch vpvdd#branch vload#branch
-* maximum step 5 ns: with 20 ns a step could run into the carrier comparator's flip at a turnaround, from
+* maximum step 3 ns: a longer step can run into a comparator's flip or a leg's body-diode turn-on, from
 * which Newton does not recover (doc/notes/timestep-too-small-at-flips.md)
-tran 1n 50u 0 5n uic
+tran 1n 50u 0 3n uic
 write wakeup.raw v(en) v(ready) v(outa) v(outb) v(xdut.xana.clk)
 .endc
 .end

@@ -167,6 +167,14 @@ C {sg13g2_pr/cap_cpara.sym} 1660 760 0 0 {name=CWVBN model=cparasitic C=3f spice
 T {wire 3f: short} 1600 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1660 730 0 0 {name=l97 lab=VBN}
 C {lab_pin.sym} 1660 790 0 0 {name=l98 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 760 0 0 {name=CWVCL model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: short} 1860 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 730 0 0 {name=l121 lab=VCL}
+C {lab_pin.sym} 1920 790 0 0 {name=l122 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 2180 760 0 0 {name=CWVCS model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: short} 2120 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 730 0 0 {name=l123 lab=VCS}
+C {lab_pin.sym} 2180 790 0 0 {name=l124 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {preamp clamp bias: 5 uA (1:1 with MB0) into MKR and RKC} 40 900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 950 0 1 {name=l101 lab=AVDD}

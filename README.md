@@ -96,7 +96,7 @@ it; its figures (dead time, edges, efficiency, bounce, points per edge) are in `
 On a fresh machine with the tools below:
 
     make main     # the whole circuit at tt: wake-up, static M = 0.7, the 6 kHz tone, idle; prints each figure
-                  # (signoff sim on the sign-off configuration; about 40 minutes on four cores)
+                  # (signoff sim on the sign-off configuration, one bench after another)
     make test     # builds everything from source, runs pytest and signoff run on each configuration in
                   # signoff/, and prints signoff/pending
 

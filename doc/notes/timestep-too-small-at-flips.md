@@ -40,7 +40,48 @@ rshunt = 1e12 removed the warnings but not the stops (7 of 8 samples still stopp
 after a CLK edge, at the carrier comparator's decision at a turnaround, after steps that had grown to 4-8 ns as
 TRI crept towards REF. With the carrier of `carrier-clk-driver.md`, five of eight of those samples still
 stopped the same way; with a maximum step of 5 ns (or 2 ns) instead of 20 ns all five finished. The
-whole-circuit decks therefore take a 5 ns maximum step.
+whole-circuit decks therefore took a 5 ns maximum step (3 ns since the section below).
 
 Cost: `whole-circuit-speed.md`. Still open: a comparator and latch design whose flips the default step
 control follows.
+
+## With a looser charge tolerance (the change after commit 03a5a0f)
+
+**Why every stop is final.** In ngspice's source (`src/osdi/osdiload.c`, and the transient loop in
+`src/spicelib/analysis/dctran.c`) a Verilog-A device such as PSP is evaluated at the last Newton iterate
+(CKTrhsOld); it does not take the predicted terminal voltages that ngspice's built-in models use at the start
+of a time point (MODEINITPRED). When Newton fails, the step is cut by 8 and retried from that failed iterate,
+which may lie far outside the rails. This fits every stop seen: one failed Newton at a long step, then
+failures at every shorter step down to 1e-20 s, often with 'singular matrix' at a node far from the event
+(an rppd's inner node). So the rule for these runs is that Newton must never fail: no step may be long enough
+to cross the onset of a fast event from the last accepted point.
+
+**Seen.** A screen of the whole-circuit benches with trtol 7, chgtol 1e-12 and a 2 ns maximum step
+(`signoff sim` of static, offset with its 30 samples, wakeup, idle, powerdown; working tree on commit 03a5a0f)
+stopped in 3 of 41 runs: offset at ss_cold, samples 14 and 30, at 6.58 and 11.0 us (the carrier comparator's
+flip at a valley: Q 0.26 -> 1.18 V in steps of 1.3-1.8 ns), and static at ff_hot, -20 C, at 13.05 us (leg A's
+body diode turning on in the dead time, OUTA at -1.35 V with steps of 20 ps). The three stopped cases, rerun
+to just past their stop (working tree on 03a5a0f, one thread each, four to six runs on the machine):
+
+| trtol | chgtol | maximum step | sample 14 | sample 30 | static ff_hot -20 C | cost at tt, s per us |
+|---|---|---|---|---|---|---|
+| 7 | 1e-12 | 2 ns | stops | stops | stops | 2.69 |
+| 7 | 1e-12 | 1.5 ns | finishes | finishes | stops at 9.24 us | |
+| 7 | 1e-12 | 1 ns | finishes | finishes | stops at 13.89 us | 4.79 |
+| 3 | 1e-12 | 2 ns | finishes | finishes | stops at 12.18 us | |
+| 1 | 1e-12 | 5 ns | finishes | finishes | stops at 11.33 us | |
+| 1 | 1e-12 | 3 ns | finishes | finishes | finishes | 3.31 |
+| 1 | 1e-12 | 2 ns | finishes | finishes | finishes | 3.76 |
+
+The cost column is the `cost` deck's segment (`atimbre/cost.py`) under the same load.
+
+**Kept:** trtol 1 (the sign-off configuration) with chgtol 1e-12 and a 3 ns maximum step in every whole-circuit
+deck (`benches/board.spice` sets the charge tolerance). A screen of every bench with these settings (all
+whole-circuit benches with the 30 offset samples, and the block benches) finished every whole-circuit run.
+The carrier bench alone stopped at ff_hot, -20 C, 3.6 V at 5.68 us (the comparator's first-stage output CO1
+rising through MC5's threshold in 5 ns steps at a peak; chgtol 1e-13 stopped it at 22.6 us, a 3 ns step let it
+finish), and it read slope_dev_pct 0.1 % high (`whole-circuit-speed.md`), so the block benches keep ngspice's
+default charge tolerance; only the whole-circuit decks, which include `board.spice`, take the looser one.
+
+Still open: comparator, latch and leg designs whose flips Newton follows at any step the truncation-error
+control allows, so that trtol 7 could be used.
