@@ -47,25 +47,25 @@ the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold
 ## Results
 
 From `signoff run signoff/atimbre.toml` in the run of the test command (`.ci/run`, which calls `make test`) on
-commit 02c038d in a fresh clone with an empty HOME, 23 December 2026: it ended SIGNOFF OPEN after 49.9
-minutes on 8 cores (the budget is 45: `signoff/pending`, whole_circuit_speed); copied from its `build/signoff/atimbre/spec/table.md`. Every figure is from the
-schematic (xschem netlists of the leaf cells, no layout, no model). Rows that show no figure, or are missed,
-stand in `signoff/pending` with their reason.
+commit 6bf8f24 in a fresh clone with an empty HOME, 23 December 2026: the whole test command took 28.0 minutes
+on 8 cores (164 CPU minutes) and ended SIGNOFF OPEN; copied from its `build/signoff/atimbre/spec/table.md`.
+Every figure is from the schematic (xschem netlists of the leaf cells, no layout, no model). Rows that show no
+figure, or are missed, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | THD at 6 kHz, M = 0.7, into 32 ohm + 30 uH (real-number model, block parameters from the same corner) | at most 0.05 |  | % |  |  |  | not measured |
 | carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 0.79137 | MHz | ss_cold temp=85 vdd=3.6 | 0.79137 | 1.1815 | met on the schematic |
-| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 82.63 | deg | ff_hot | 82.63 | 91.399 | met on the schematic |
-| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.352 | us | ss_cold | 16.031 | 23.352 | met on the schematic |
-| largest carrier-averaged differential output during wake-up | at most 30 | 4.4983e-07 | mV | ss_cold | 3.2871e-07 | 4.4983e-07 | met on the schematic |
-| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -8.419 | mV | ss_cold, 3sigma of 30 samples | -8.419 | 6.8622 | met on the schematic |
-| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.024 | % | ss_cold temp=85 | 91.024 | 95.048 | met on the schematic |
-| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.91793 | mA | tt | 0.91793 | 0.91793 | met on the schematic |
+| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 82.63 | deg | ff_hot | 82.63 | 91.401 | met on the schematic |
+| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.349 | us | ss_cold | 16.025 | 23.349 | met on the schematic |
+| largest carrier-averaged differential output during wake-up | at most 30 | 3.8259e-07 | mV | ss_cold | 3.2653e-07 | 3.8259e-07 | met on the schematic |
+| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -8.4183 | mV | ss_cold, 3sigma of 30 samples | -8.4183 | 6.8617 | met on the schematic |
+| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.023 | % | ss_cold temp=85 | 91.023 | 95.047 | met on the schematic |
+| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.91809 | mA | tt | 0.91809 | 0.91809 | met on the schematic |
 | AVDD + PVDD current with EN low | at most 1 | 0.3619 | uA | ff_hot | 0.3619 | 0.3619 | met on the schematic (stretch) |
 | model against extracted transistors: differential duty cycle (leg A minus leg B) at static M = 0.7, over 100 carrier cycles | at most 0.005 |  |  |  |  |  | not measured |
-| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0027723 | dB | tt | 0.0027723 | 0.0027723 | met on the schematic |
-| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.32457 | % | ss_cold temp=85 | 0.30811 | 0.32457 | met on the schematic |
+| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0065835 | dB | tt | 0.0065835 | 0.0065835 | met on the schematic |
+| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.32431 | % | ss_cold temp=85 | 0.30796 | 0.32431 | met on the schematic |
 | OTA common-mode feedback loop phase margin | at least 45 | 72.827 | deg | ff_hot | 72.827 | 77.243 | met on the schematic |
 | carrier cycles, of 50 at static M = 0.7, with an extra edge or a differential duty cycle off the mean by more than 0.01 | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
 | beta multiplier: EN to 90 % of its final current, from all nodes at 0 V | at most 10 | 0.13123 | us | ss_cold | 0.091972 | 0.13123 | met on the schematic |
@@ -74,15 +74,15 @@ stand in `signoff/pending` with their reason.
 | worst setup slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 9.6459 | mV | ss_cold sample 16 | 0.47317 | 9.6459 | met on the schematic |
-| dc_gain at the ends of the input common-mode range | at most 2 | 0.31989 | % | ss_cold vcm_in=0.8 | 0.31986 | 0.31989 | met on the schematic |
+| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 9.711 | mV | ss_cold sample 16 | 0.47296 | 9.711 | met on the schematic |
+| dc_gain at the ends of the input common-mode range | at most 2 | 0.31973 | % | ss_cold vcm_in=0.8 | 0.31971 | 0.31973 | met on the schematic |
 | pwm_stable at the ends of the input common-mode range | at most 0 | 0 |  | ss_cold vcm_in=0.8 | 0 | 0 | met on the schematic |
-| THD at 6 kHz, M = 0.7, transistors: carrier-averaged output over one period, harmonics 2-7 | at most 0.05 | 0.075344 | % | tt | 0.075344 | 0.075344 | missed on the schematic |
+| THD at 6 kHz, M = 0.7, transistors: carrier-averaged output over one period, harmonics 2-7 | at most 0.05 | 0.075228 | % | tt | 0.075228 | 0.075228 | missed on the schematic |
 | OTA output clamp current into the first stage with VOP at VTH and VON at VTL (and the reverse) | at most 10 | 0.49572 | nA | ff_hot | 9.9562e-06 | 0.49572 | met on the schematic |
-| triangle slope over each tenth of its swing against its mean, both comparators on TRI at the M = 0.7 levels, at both supply and temperature ends | at most 1 | 1.3127 | % | ff_hot temp=85 vdd=2.7 | 0.28981 | 1.3127 | missed on the schematic |
-| PWM comparator delay, worst of rise and fall over the triangle's span | at most 20 | 17.865 | ns | ff_hot vdd=2.7 | 13.103 | 17.865 | met on the schematic |
-| PWM comparator delay variation over VTL - 0.15 V .. VTH + 0.15 V | at most 1 | 0.104 | ns | ff_hot vdd=3.6 | 0.062 | 0.104 | met on the schematic |
-| PWM comparator hysteresis | at least 5, at most 10 | 6.1643 | mV | ss_cold vdd=3.6 | 6.1643 | 7.3771 | met on the schematic |
+| triangle slope over each tenth of its swing against its mean, both comparators on TRI at the M = 0.7 levels, at both supply and temperature ends | at most 1 | 1.3158 | % | ff_hot temp=85 vdd=2.7 | 0.2914 | 1.3158 | missed on the schematic |
+| PWM comparator delay, worst of rise and fall over the triangle's span | at most 20 | 17.869 | ns | ff_hot vdd=2.7 | 13.104 | 17.869 | met on the schematic |
+| PWM comparator delay variation over VTL - 0.15 V .. VTH + 0.15 V | at most 1 | 0.103 | ns | ff_hot vdd=3.6 | 0.061 | 0.103 | met on the schematic |
+| PWM comparator hysteresis | at least 5, at most 10 | 6.165 | mV | ss_cold vdd=3.6 | 6.165 | 7.3777 | met on the schematic |
 | input levels, from the clamp below VTL to the clamp above VTH, at which the comparator decides wrongly | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 | level shifters and dvddok: unsafe outputs while DVDD is absent, and shifter edges slower than 50 ns | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 

@@ -23,7 +23,8 @@ minutes, against 45; the `tone` run alone (195 us at tt) took about 35 minutes o
 
 With this change the same benches (and the block benches), run as one `signoff sim` with 8 cores, took 31.0
 minutes and 176 CPU minutes; `tone` (about 18 minutes of it) is scheduled after the offset samples and the
-static points, so it ends the run.
+static points, so it ends the run. The test run of commit 6bf8f24 (`.ci/run` in a fresh clone with an empty HOME) took
+28.0 minutes on 8 cores, 164 CPU minutes.
 
 **Accuracy of the looser charge tolerance** (the same runs against the test run of commit 02c038d, which had the
 default 1e-14 C): offset 3 sigma -8.418 / +6.862 mV (against -8.419 / +6.862), offset_pop at most 9.71 mV (9.65),
