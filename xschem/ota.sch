@@ -401,39 +401,3 @@ T {NMOS common-source stage 2, Cc + Rz per side. CMFB: rppd/cmim sense, PMOS pai
 T {Clamps: one 3-input pair per direction (OUTP, OUTN against VTH, or VTL), each output's side through a bled mirror (dead zone) into D1: nothing flows while the output is inside VTL..VTH,} 100 2300 0 0 0.25 0.25 {}
 T {and up to 40 uA once it passes VTH (VTL) by about 50-150 mV, so that clipping cannot wind the integrators up.} 100 2330 0 0 0.25 0.25 {}
 T {Polarity: OUTP - OUTN = +A (INP - INN).} 100 2360 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 2760 0 0 {name=CWVBN model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: NMOS bias line to the stage-1 loads and both clamps} 40 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 2730 0 0 {name=l239 lab=VBN}
-C {lab_pin.sym} 100 2790 0 0 {name=l240 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 360 2760 0 0 {name=CWVBPL model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: PMOS bias line to the tail, CMFB tail and clamp loads} 300 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 2730 0 0 {name=l241 lab=VBPL}
-C {lab_pin.sym} 360 2790 0 0 {name=l242 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 620 2760 0 0 {name=CWVCMFB model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: CMFB output to the stage-1 CM loads} 560 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2730 0 0 {name=l243 lab=VCMFB}
-C {lab_pin.sym} 620 2790 0 0 {name=l244 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 880 2760 0 0 {name=CWZA model=cparasitic C=2f spiceprefix=X}
-T {wire 2f: RZA-CCA joint} 820 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 2730 0 0 {name=l245 lab=ZA}
-C {lab_pin.sym} 880 2790 0 0 {name=l246 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 2760 0 0 {name=CWZB model=cparasitic C=2f spiceprefix=X}
-T {wire 2f: RZB-CCB joint} 1080 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1140 2730 0 0 {name=l247 lab=ZB}
-C {lab_pin.sym} 1140 2790 0 0 {name=l248 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2760 0 0 {name=CWTCM model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: CMFB pair tail, short} 1340 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 2730 0 0 {name=l249 lab=TCM}
-C {lab_pin.sym} 1400 2790 0 0 {name=l250 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 2760 0 0 {name=CWCMB model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: CMFB diode, short} 1600 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1660 2730 0 0 {name=l251 lab=CMB}
-C {lab_pin.sym} 1660 2790 0 0 {name=l252 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 2760 0 0 {name=CWHT model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: upper clamp tail, short} 1860 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 2730 0 0 {name=l253 lab=HT}
-C {lab_pin.sym} 1920 2790 0 0 {name=l254 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2180 2760 0 0 {name=CWLT model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: lower clamp tail, short} 2120 2680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2180 2730 0 0 {name=l255 lab=LT}
-C {lab_pin.sym} 2180 2790 0 0 {name=l256 lab=AVSS}

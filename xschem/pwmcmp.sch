@@ -208,11 +208,3 @@ T {pwmcmp: continuous-time PWM comparator, OUT high while INP > INN. PMOS preamp
 T {NMOS second stage with a PMOS mirror, Y rail to rail; CMOS output inverter. Hysteresis: OUT switches RH across part of RA (no latch: the flip} 100 1170 0 0 0.25 0.25 {}
 T {regenerates only through the preamp loads, a few ns, so the step control follows it). EN low: IB and Y held at AVDD, every current 0, OUT low.} 100 1200 0 0 0.25 0.25 {}
 T {21 sg13_hv MOS. Tail 80 uA, second stage 40 uA, clamp bias 5 uA, about 0.13 mA at tt. MKC holds DA - DB within about +-0.3 V.} 100 1230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1630 0 0 {name=CWHA model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: RA1-RA2 joint and RH, short} 40 1550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 1600 0 0 {name=l125 lab=HA}
-C {lab_pin.sym} 100 1660 0 0 {name=l126 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1630 0 0 {name=CWHS model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: RH to MSH, short} 300 1550 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 1600 0 0 {name=l127 lab=HS}
-C {lab_pin.sym} 360 1660 0 0 {name=l128 lab=AVSS}
