@@ -1,0 +1,54 @@
+# Estimated wire loads missing on internal nets; adding them stopped static under chgtol 1e-12
+
+**Seen at the review reading of commit e86a5a3.** I listed each leaf netlist's internal nets with no `cparasitic`.
+There are 34, in eight cells:
+- bias: NR, VT, VB
+- carrier: the ladder joints N1, N5, N6 and N7; also AT, DA, CZ and END
+- decap: MID
+- dvddok: N1
+- lvlup: OKB, F
+- ota: VBN, VBPL, VCMFB, ZA, ZB, TCM, CMB, HT, LT
+- pwmcmp: HA, HS
+- tnet: the joints between its rppd segments
+
+Ports were not counted, since the level above loads them (`spice/analog.spice`). Wire loads had been added
+net by net as each cell was sized. Bias lines, resistor joints and clamp tails were passed over.
+
+**Attempt (commit 2758f50):** each of these nets got a `cparasitic` with its estimate beside it:
+- 2 fF at a joint between two rppd segments, or between an rppd and its cap_cmim
+- 3-5 fF on a short local net
+- 10 fF on each of the OTA's two bias lines
+
+**Block benches** (every corner and point, working tree of 2758f50) barely moved, compared with the test run of 6bf8f24:
+
+| figure | with the loads | 6bf8f24 |
+|---|---|---|
+| ota_pm, worst | 82.633 deg | 82.630 deg |
+| cmfb_pm, worst | 72.725 deg | 72.827 deg |
+| carrier_freq | 0.79138-1.1815 MHz | 0.79137-1.1815 MHz |
+| carrier_slope, worst | 1.3127 % | 1.3158 % |
+| pwmcmp delay, worst | 17.868 ns | 17.869 ns |
+
+**The test run of 2758f50** (`.ci/run`, fresh clone, empty HOME, 27.3 minutes) ended SIGNOFF FAIL. The `static`
+deck stopped with 'timestep too small' in two runs:
+- tt, 85 C, at 25.06 us
+- ff_hot, 85 C, at 12.28 us
+
+Both stopped at leg A's hard-switched falling edge. OUTA fell through -1.1 V while the NMOS body diode turned
+on, and Newton failed at steps of 10-30 ps. Rerun to just past each stop (one thread each):
+
+| setting | ff_hot 85 C | tt 85 C |
+|---|---|---|
+| chgtol 1e-12, 3 ns step | stops | stops |
+| chgtol 1e-12, 2 ns | stops | stops |
+| chgtol 1e-12, 1 ns | finishes | stops |
+| chgtol 1e-13, 3 ns | finishes | finishes |
+| chgtol 1e-14 (default), 3 ns | finishes | finishes |
+
+The looser charge tolerance is what leaves the body-diode turn-on fragile, not the maximum step.
+chgtol 1e-13 costs 4.35 s per us at tt (`cost` deck with 3 ns, netlists of 6bf8f24), against 3.55 with 1e-12.
+
+**State:** 2758f50 was reverted, so the netlists are those of 6bf8f24 again, whose test run passed in 28.0 minutes.
+Still to do, listed in `signoff/pending` (wire_loads):
+- the same loads again, with chgtol 1e-13 in `benches/board.spice`;
+- a test run to show that every run finishes and that CI still fits its 45 minutes.
