@@ -85,3 +85,9 @@ default charge tolerance; only the whole-circuit decks, which include `board.spi
 
 Still open: comparator, latch and leg designs whose flips Newton follows at any step the truncation-error
 control allows, so that trtol 7 could be used.
+
+**Margin.** Every run of the test run of commit 6bf8f24 finished with chgtol 1e-12 and 3 ns. Then 34 wire loads
+of 2-10 fF were added (commit 2758f50, later reverted), and two `static` runs stopped at a leg's body-diode
+turn-on, even with 1 or 2 ns steps. chgtol 1e-13 finished both (`wire-loads-internal-nets.md`). So
+the 1e-12 setting holds on these netlists but with little margin; 1e-13 is the setting to take with the next
+netlist change.
