@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := decap bias carrier ota tnet pwmcmp driver hbleg dvddok lvlup lvldn
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test pytest signoff main cost clean
+.PHONY: all netlist rtl test pytest signoff main cost crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -38,6 +38,20 @@ main: all
 # ngspice's rusage over 10 us after release + 5 us (benches/cost.toml; one thread; about ten minutes).
 cost: all
 	signoff sim benches/cost.toml cost --corner tt --out build/cost
+
+# Crossed corners, outside CI (benches/crossings.toml): each block's shortest bench, and idle, the whole
+# circuit's shortest deck from the supply ramp, once at each crossed corner and its one supply and temperature
+# point (ff_cold at both supply ends). Every corner runs even when one misses; the target fails if any did.
+# Figures in build/crossings/CORNER/spec/table.md; read into doc/notes/crossings.md with the commit.
+CROSS_BENCHES := bias carrier ota pwmcmp driver lvl idle
+CROSS_J ?= 4
+CROSSED := ss_hot:vdd=3.6:temp=85 ff_lowv:vdd=2.7:temp=85 ff_cold:vdd=2.7,3.6:temp=-20 \
+           ff_wcs:vdd=3.6:temp=85 ss_bcs:vdd=2.7:temp=-20
+crossings: all
+	@status=0; for case in $(CROSSED); do IFS=: read corner vdd temp <<< "$$case"; \
+	  echo "== crossings: $$corner $$vdd $$temp"; \
+	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --at $$vdd --at $$temp \
+	    -j $(CROSS_J) --out build/crossings/$$corner || status=1; done; exit $$status
 
 # The tests: everything built from source, the measurement tests, then signoff run on every configuration
 # in signoff/ (the locked limits files are included by them, not run alone). The pending list is printed

@@ -7,7 +7,8 @@ $SIGNOFF_VDD and $SIGNOFF_DVDD) and prints `name = value` lines. The decks save 
   en, ready (macro pins) or, where the deck drives the analog level with the sequencer's signals, hold
   (the release is HOLD falling); outa, outb (bridge outputs at the pins), inp, inn (input pins),
   xdut.xana.clk or xdut.clk (the carrier's clock, AVDD level), i(vavdd), i(vpvdd) (supply sources),
-  i(vload) (receiver current, from OUTA to OUTB), pvdd0 (the supply's source node).
+  i(vload) (receiver current, from OUTA to OUTB), pvdd0 (the supply's source node); overload also
+  xdut.vop, xdut.von (the OTA's outputs) and xdut.vth, xdut.vtl (the triangle's peak and valley levels).
 Windows start at the first carrier clock rise at or after READY (or the release) + 15 us and are counted
 in carrier cycles; a run that never shows READY or release fails. Any missing vector or failed
 measurement exits non-zero."""
@@ -23,7 +24,8 @@ from . import measure, raw
 GAIN = 2.0              # Rfb / Rin = 400 k / 200 k: the closed-loop gain the figures are held to
 SETTLE = 15e-6          # window start after READY
 F_TONE = 6e3            # the tone bench's input frequency
-CYCLES = {"static": 50, "idle": 20, "offset": 10}
+CYCLES = {"static": 50, "idle": 20, "offset": 10, "overload": 50}
+RECOVERED = 0.01        # a regulated cycle's differential duty lies this close to the final window's mean
 
 
 class Run:
@@ -153,7 +155,47 @@ def offset(run):
             "pop_mv": abs(pop) * 1e3}
 
 
-BENCHES = {"wakeup": wakeup, "static": static, "tone": tone, "idle": idle, "offset": offset}
+def overload(run):
+    """Recovery from M = 1.3 back to M = 0.7: the input's return is the last fall of the differential input
+    through 0.5 x vdd (M = 1.0, between the two levels); the reference is the mean differential duty of the
+    last 50 cycles, which must start at least 20 us after the return."""
+    t_ready = run.t_ready()
+    vin = run.v("inp") - run.v("inn")
+    times, dirs, _ = measure.crossings(run.t, vin, 0.5 * run.vdd)
+    ups = times[dirs > 0]
+    ups = ups[ups > t_ready]
+    if len(ups) == 0:
+        raise measure.MeasureError("the input never enters overload after the release")
+    downs = times[(dirs < 0) & (times > ups[0])]
+    if len(downs) == 0:
+        raise measure.MeasureError("the input never returns from overload")
+    t_in, t_back = ups[0], downs[0]
+    clock = run.clock()
+    bounds = clock[clock >= t_back]
+    cycles = CYCLES["overload"]
+    if len(bounds) < cycles + 1 or bounds[-cycles - 1] < t_back + 20e-6:
+        raise measure.MeasureError(f"the run ends before {cycles} cycles that start 20 us after the return")
+    (duty_a, count_a), (duty_b, count_b) = run.legs(bounds)
+    differential = duty_a - duty_b
+    reference = differential[-cycles:].mean()
+    good = (count_a == 2) & (count_b == 2) & (np.abs(differential - reference) <= RECOVERED)
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    # a run whose last cycle is still unregulated never recovered: its figure is the whole run after the return
+    recover = (bounds[first] if first < len(good) else bounds[-1]) - t_back
+    last = bounds[-cycles - 1:]
+    out = measure.cycle_average(run.t, run.diff(), last).mean()
+    inp = measure.cycle_average(run.t, vin, last).mean()
+    inside = (run.t >= t_in) & (run.t <= t_back)
+    beyond = max(np.max(run.v(n)[inside] - run.v("xdut.vth")[inside]) for n in ("xdut.vop", "xdut.von"))
+    below = max(np.max(run.v("xdut.vtl")[inside] - run.v(n)[inside]) for n in ("xdut.vop", "xdut.von"))
+    return {"t_ready_us": t_ready * 1e6, "t_overload_us": t_in * 1e6, "t_return_us": t_back * 1e6,
+            "recover_us": recover * 1e6, "unstable_cycles": measure.unstable_cycles(
+                duty_a[-cycles:], duty_b[-cycles:], count_a[-cycles:], count_b[-cycles:]),
+            "gain_err_pct": measure.gain_error_pct(out, inp, GAIN), "beyond_mv": 1e3 * max(beyond, below)}
+
+
+BENCHES = {"wakeup": wakeup, "static": static, "tone": tone, "idle": idle, "offset": offset, "overload": overload}
 
 
 def main(argv=None):

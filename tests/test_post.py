@@ -144,3 +144,47 @@ def test_tone_gain_and_thd_from_a_known_record(tmp_path, capsys):
     assert got["thd_pct"] == pytest.approx(np.hypot(0.2, 0.1), rel=0.03)
     assert got["h3_pct"] == pytest.approx(0.2, rel=0.05)
     assert got["gain_err_db"] < 0.05
+
+
+def write_overload(path, off_cycles, cycles=135, clamp_excess=0.3):
+    """Release at 8 us; input M = 0.7, M = 1.3 from 20 to 60 us (0.5 us ramps, so the return crosses M = 1.0
+    at 60.25 us); leg A at duty 0.98 and leg B idle while clipped, then `off_cycles` cycles at 0.9/0.1 from
+    the first cycle after the return (61 us), then 0.85/0.15 to the end. VOP rides clamp_excess above VTH
+    while the input is in overload."""
+    duty_a = [0.0] * 3 + [0.85] * 12 + [0.98] * 41 + [0.9] * off_cycles
+    duty_b = [0.0] * 3 + [0.15] * 12 + [0.0] * 41 + [0.1] * off_cycles
+    duty_a += [0.85] * (cycles - len(duty_a))
+    duty_b += [0.15] * (cycles - len(duty_b))
+    write_run(path, duty_a, duty_b, t_ready=8e-6, released=True)
+    waves = __import__("atimbre.raw", fromlist=["read"]).read(str(path))
+    t = waves["time"]
+    m = np.interp(t, [0, 20e-6, 20.5e-6, 60e-6, 60.5e-6, 1], [0.7, 0.7, 1.3, 1.3, 0.7, 0.7])
+    waves["v(inp)"], waves["v(inn)"] = 0.9 + m * VDD / 4, 0.9 - m * VDD / 4
+    waves["v(xdut.vth)"], waves["v(xdut.vtl)"] = VDD / 2 + 0 * t, VDD / 4 + 0 * t
+    waves["v(xdut.vop)"] = np.where((t > 21e-6) & (t < 59e-6), VDD / 2 + clamp_excess, 3 * VDD / 8)
+    waves["v(xdut.von)"] = np.where((t > 21e-6) & (t < 59e-6), VDD / 4 - clamp_excess / 2, 3 * VDD / 8)
+    rawfile.write(path, waves)
+
+
+@pytest.mark.parametrize("off, expected", [(7, 7.75), (14, 14.75)])
+def test_overload_recovery_is_counted_from_the_return(tmp_path, capsys, off, expected):
+    write_overload(tmp_path / "overload.raw", off)
+    found = figures(tmp_path, "overload", capsys)
+    assert found["recover_us"] == pytest.approx(expected, abs=0.01)
+    assert found["unstable_cycles"] == 0
+    assert found["beyond_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_overload_that_never_recovers_reads_the_whole_run(tmp_path, capsys):
+    write_overload(tmp_path / "overload.raw", 7)
+    waves = __import__("atimbre.raw", fromlist=["read"]).read(str(tmp_path / "overload.raw"))
+    waves["v(outb)"] = np.where(waves["time"] > 130e-6, 0.0, waves["v(outb)"])   # leg B stops 10 cycles before the end
+    rawfile.write(tmp_path / "overload.raw", waves)
+    found = figures(tmp_path, "overload", capsys)
+    assert found["recover_us"] == pytest.approx(139.0 - 60.25, abs=0.01)          # the last clock rise is at 139 us
+    assert found["unstable_cycles"] >= 1
+
+
+def test_overload_without_a_return_or_too_short_fails(tmp_path, capsys):
+    write_overload(tmp_path / "overload.raw", 7, cycles=70)           # ends 15 us after the return
+    assert post.main(["overload", "--dir", str(tmp_path), "--vdd", str(VDD), "--dvdd", str(DVDD)]) == 1
