@@ -10,13 +10,14 @@
 * - The deck drives INP and INN (through 1 kohm each: a real source impedance) and saves what it needs.
 * Nodes the decks save: outa outb inp inn pvdd0 and the sources vavdd vpvdd vload.
 
-* Charge tolerance for the whole circuit: chgtol = 1e-12 C puts the floor of ngspice's truncation-error test
-* at reltol x chgtol = 1e-16 C (0.1 mV on 1 fF) instead of 1e-18 C, so that the steps no longer follow the
-* ringing of near-zero charges (package pins, junctions at zero bias) down to microvolts after every edge:
-* half the points of a bridge edge. With it the steps must stay at 3 ns or less (each deck's tran line), or a
-* step runs into a comparator's flip or a leg's body-diode turn-on, from which Newton does not recover.
-* Figures against the default (1e-14 C): doc/notes/whole-circuit-speed.md. The block benches keep the default.
-.options chgtol=1e-12
+* Charge tolerance for the whole circuit: chgtol = 1e-13 C puts the floor of ngspice's truncation-error test
+* at reltol x chgtol = 1e-17 C (10 uV on 1 fF) instead of 1e-18 C, so that the steps follow less of the
+* ringing of near-zero charges (package pins, junctions at zero bias) down to microvolts after every edge.
+* 1e-12 C saved another fifth of the time but stopped two static runs at a leg's body-diode turn-on once the
+* internal nets carried their wire loads (doc/notes/wire-loads-internal-nets.md). The steps must stay at 3 ns
+* or less (each deck's tran line), or a step runs into a comparator's flip or a body-diode turn-on, from which
+* Newton does not recover. Figures: doc/notes/whole-circuit-speed.md. The block benches keep the default.
+.options chgtol=1e-13
 
 * The macro: its SPICE levels and the leaf cells' netlists (built by make netlist).
 .include ../spice/analog.spice

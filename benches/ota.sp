@@ -7,7 +7,10 @@ Atimbre ota bench: core (OTA + both comparators) with the T network, loop gain b
 * The CMFB loop closes inside the ota cell at its output node, which the output port cannot open: its gain
 * is taken from the closed-loop response at its reference pin VCM, T = H/(1-H), H = vocm/vcm (unity sense).
 * Then the output clamps: with a DC input that puts VOP at VTH and VON at VTL (and the reverse), the current
-* each clamp mirror gives into the OTA's stage-1 outputs, clamp_leak_na (the largest of the four).
+* each clamp mirror gives into the OTA's stage-1 outputs, clamp_leak_na (the largest of the four). Those inputs
+* are reached by DC sweeps from zero, each point starting from the last: an operating point taken from scratch
+* there can fail to converge and fall back to a transient one, which with the bench's 1 kH and 1 F never settles
+* (it did at ss, 85 C, 3.6 V), and a sweep that fails voids the run instead.
 .include ../build/netlist/ota.spice
 .include ../build/netlist/pwmcmp.spice
 .include ../build/netlist/tnet.spice
@@ -48,10 +51,11 @@ Vrst rst_s 0 0
 Rrst rst_s RST 2k
 Ven en_s 0 {vdd}
 Ren en_s EN 2k
-* audio inputs at 0.9 V CM through 1 k (stepped to +- AVDD/16 about it for the clamp figures)
-Vinp inp_s 0 0.9
+* audio inputs at 0.9 V CM through 1 k; the differential input Vdi (INP - INN = 2 Vdi), swept for the clamp figures
+Vcmi cmi 0 0.9
+Vdi inp_s cmi 0
+Edi inn_s cmi inp_s cmi -1
 Rinp inp_s INP 1k
-Vinn inn_s 0 0.9
 Rinn inn_s INN 1k
 
 * the block and its network
@@ -90,15 +94,16 @@ echo "vod_mv = $&vod_mv"
 echo "vsum = $&vsum"
 echo "vcm_ref = $&v(vcm)"
 echo "idd_ua = $&iota_ua"
-* the DC inputs for the clamp figures below: 0.9 V +- AVDD/16
-let inp_hi = 0.9 + v(avdd_b)/16
-let inn_hi = 0.9 - v(avdd_b)/16
-let inp_ov = 0.9 + v(avdd_b)/8
-let inn_ov = 0.9 - v(avdd_b)/8
-set inp_hi = "$&inp_hi"
-set inp_ov = "$&inp_ov"
-set inn_ov = "$&inn_ov"
-set inn_hi = "$&inn_hi"
+* the DC inputs for the clamp figures below: Vdi = AVDD/16 puts VOP at VTH (closed-loop gain 2), AVDD/8 is twice
+* full scale; each sweep runs in 50 steps from 0
+let vdi_fs = v(avdd_b)/16
+let vdi_st = vdi_fs/50
+let vdi_ov = v(avdd_b)/8
+let vdi_sto = vdi_ov/50
+set vdi_fs = "$&vdi_fs"
+set vdi_st = "$&vdi_st"
+set vdi_ov = "$&vdi_ov"
+set vdi_sto = "$&vdi_sto"
 * run 1: differential voltage injection
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
@@ -153,24 +158,23 @@ echo "gbw_mhz = $&gbw_mhz"
 * the output clamps at the triangle's peak and valley: VOP at VTH and VON at VTL (the closed-loop gain being 2,
 * 0.9 V +- AVDD/16 at the inputs), then the reverse; the current each clamp mirror gives into D1A/D1B at each.
 * Each op makes a plot of its own, so what is needed later is kept in control variables.
-alter vinp = $inp_hi
-alter vinn = $inn_hi
-op
-let vop_hi = 1000*(v(opd) - v(vth))
-let von_lo = 1000*(v(ond) - v(vtl))
-let ck1 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids])
-let ck2 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids])
+save all @n.xcore.xota.xmhma.nsg13_hv_pmos[ids] @n.xcore.xota.xmlma.nsg13_hv_nmos[ids] @n.xcore.xota.xmhmb.nsg13_hv_pmos[ids] @n.xcore.xota.xmlmb.nsg13_hv_nmos[ids]
+dc vdi 0 $vdi_fs $vdi_st
+let e = length(v(opd)) - 1
+let vop_hi = 1000*(v(opd)[e] - v(vth)[e])
+let von_lo = 1000*(v(ond)[e] - v(vtl)[e])
+let ck1 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids][e])
+let ck2 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids][e])
 let cka = 1e9*(ck1 + ck2 + abs(ck1 - ck2))/2
 echo "vop_at_vth_mv = $&vop_hi"
 echo "von_at_vtl_mv = $&von_lo"
 set cka = "$&cka"
-alter vinp = $inn_hi
-alter vinn = $inp_hi
-op
-let von_hi = 1000*(v(ond) - v(vth))
-let vop_lo = 1000*(v(opd) - v(vtl))
-let ck3 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids])
-let ck4 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids])
+dc vdi 0 -$vdi_fs -$vdi_st
+let e = length(v(opd)) - 1
+let von_hi = 1000*(v(ond)[e] - v(vth)[e])
+let vop_lo = 1000*(v(opd)[e] - v(vtl)[e])
+let ck3 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids][e])
+let ck4 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids][e])
 let ckb = 1e9*(ck3 + ck4 + abs(ck3 - ck4))/2
 let cka = $cka
 let clamp_leak_na = (cka + ckb + abs(cka - ckb))/2
@@ -178,11 +182,10 @@ echo "von_at_vth_mv = $&von_hi"
 echo "vop_at_vtl_mv = $&vop_lo"
 echo "clamp_leak_na = $&clamp_leak_na"
 * overload: an input asking for twice the full-scale output; the clamps hold VOP and VON this far beyond VTH and VTL
-alter vinp = $inp_ov
-alter vinn = $inn_ov
-op
-let clamp_hi_mv = 1000*(v(opd) - v(vth))
-let clamp_lo_mv = 1000*(v(vtl) - v(ond))
+dc vdi 0 $vdi_ov $vdi_sto
+let e = length(v(opd)) - 1
+let clamp_hi_mv = 1000*(v(opd)[e] - v(vth)[e])
+let clamp_lo_mv = 1000*(v(vtl)[e] - v(ond)[e])
 echo "clamp_hi_mv = $&clamp_hi_mv"
 echo "clamp_lo_mv = $&clamp_lo_mv"
 .endc

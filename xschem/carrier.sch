@@ -368,3 +368,35 @@ C {opin.sym} 850 3500 0 0 {name=p6 lab=VTL}
 C {opin.sym} 1000 3500 0 0 {name=p7 lab=VCMO}
 C {iopin.sym} 1150 3500 0 0 {name=p8 lab=AVDD}
 C {iopin.sym} 1300 3500 0 0 {name=p9 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 140 3900 0 0 {name=CWN1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: ladder joint between two rppd segments} 80 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 140 3870 0 0 {name=l318 lab=N1}
+C {lab_pin.sym} 140 3930 0 0 {name=l319 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CWN5 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: ladder joint} 340 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3870 0 0 {name=l320 lab=N5}
+C {lab_pin.sym} 400 3930 0 0 {name=l321 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 660 3900 0 0 {name=CWN6 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: ladder joint} 600 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 3870 0 0 {name=l322 lab=N6}
+C {lab_pin.sym} 660 3930 0 0 {name=l323 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 920 3900 0 0 {name=CWN7 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: ladder joint} 860 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3870 0 0 {name=l324 lab=N7}
+C {lab_pin.sym} 920 3930 0 0 {name=l325 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1180 3900 0 0 {name=CWAT model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: V-I amplifier tail, short} 1120 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 3870 0 0 {name=l326 lab=AT}
+C {lab_pin.sym} 1180 3930 0 0 {name=l327 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 3900 0 0 {name=CWDA model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: V-I amplifier mirror node, short} 1380 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 3870 0 0 {name=l328 lab=DA}
+C {lab_pin.sym} 1440 3930 0 0 {name=l329 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1700 3900 0 0 {name=CWCZ model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: RZ-CC joint} 1640 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 3870 0 0 {name=l330 lab=CZ}
+C {lab_pin.sym} 1700 3930 0 0 {name=l331 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1960 3900 0 0 {name=CWEND model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: EN delay node to MCR gate} 1900 3820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1960 3870 0 0 {name=l332 lab=END}
+C {lab_pin.sym} 1960 3930 0 0 {name=l333 lab=AVSS}

@@ -19,3 +19,7 @@ C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R1 w=10e-6 l=1e-6 model=rppd body=BOT 
 C {lab_pin.sym} 600 -230 0 0 {name=l3 lab=TOP}
 C {lab_pin.sym} 600 -170 0 0 {name=l4 lab=MID}
 T {10u/1u: 0.1 sq x 260 ohm/sq + 2 heads x 35 ohm.um / 10u, about 33 ohm: the damping resistor, wide so that edge currents do not heat it} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 230 0 0 {name=CWMID model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: rppd to cap_cmim joint inside the unit} 0 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 60 200 0 0 {name=l5 lab=MID}
+C {lab_pin.sym} 60 260 0 0 {name=l6 lab=BOT}

@@ -59,3 +59,7 @@ C {iopin.sym} 340 640 0 0 {name=p3 lab=AVDD}
 C {iopin.sym} 460 640 0 0 {name=p4 lab=AVSS}
 T {dvddok: OK (AVDD level) high once DVDD outpulls a weak pull-up whose gate is DVDD itself; no current while DVDD is absent, under 0.1 uA while present.} 100 700 0 0 0.25 0.25 {}
 T {Power-up with DVDD absent: CA couples A up with AVDD and the pull-up holds it, so OK is low from the first microsecond of any AVDD ramp from 1 us to 10 ms.} 100 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1130 0 0 {name=CWN1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint of the two long PMOS, short} 40 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 1100 0 0 {name=l29 lab=N1}
+C {lab_pin.sym} 100 1160 0 0 {name=l30 lab=AVSS}

@@ -119,3 +119,11 @@ C {iopin.sym} 820 860 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 940 860 0 0 {name=p8 lab=AVSS}
 T {lvlup: DVDD to AVDD latch shifter, no static current. OK low (DVDD absent): OUT = SAFE whatever IN does; OK high: OUT follows IN.} 100 920 0 0 0.25 0.25 {}
 T {SAFE and SAFEB are straps to opposite rails (SAFE to AVDD: OUT forced high; SAFE to AVSS: OUT forced low).} 100 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1350 0 0 {name=CWOKB model=cparasitic C=3f spiceprefix=X}
+T {wire 3f: OK inverter to MF0 gate} 40 1270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 1320 0 0 {name=l65 lab=OKB}
+C {lab_pin.sym} 100 1380 0 0 {name=l66 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 360 1350 0 0 {name=CWF model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: common source of the forcing devices} 300 1270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1320 0 0 {name=l67 lab=F}
+C {lab_pin.sym} 360 1380 0 0 {name=l68 lab=AVSS}

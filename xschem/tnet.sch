@@ -155,3 +155,35 @@ C {iopin.sym} 1060 1260 0 0 {name=p9 lab=VCM}
 C {iopin.sym} 1180 1260 0 0 {name=p10 lab=AVSS}
 T {tnet: Rin INP-SUMP and INN-SUMN; Rfb FBA-SUMN and FBB-SUMP; per side C1 (SUM-X), C2 (X-OTA output of opposite sign), Rx X-VCM.} 100 1320 0 0 0.25 0.25 {}
 T {L(s) = K (1 + s tau_b)/(s^2 tau_a tau_b), K = 4. Rin and Rfb are series strings of one 100 k unit, so their ratio follows the unit count.} 100 1350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1750 0 0 {name=CWRINP1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 40 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 1720 0 0 {name=l69 lab=RINP_1}
+C {lab_pin.sym} 100 1780 0 0 {name=l70 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 360 1750 0 0 {name=CWRINN1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 300 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1720 0 0 {name=l71 lab=RINN_1}
+C {lab_pin.sym} 360 1780 0 0 {name=l72 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 620 1750 0 0 {name=CWRFBA1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 560 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1720 0 0 {name=l73 lab=RFBA_1}
+C {lab_pin.sym} 620 1780 0 0 {name=l74 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 880 1750 0 0 {name=CWRFBA2 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 820 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 1720 0 0 {name=l75 lab=RFBA_2}
+C {lab_pin.sym} 880 1780 0 0 {name=l76 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1140 1750 0 0 {name=CWRFBA3 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 1080 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1140 1720 0 0 {name=l77 lab=RFBA_3}
+C {lab_pin.sym} 1140 1780 0 0 {name=l78 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 1750 0 0 {name=CWRFBB1 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 1340 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 1720 0 0 {name=l79 lab=RFBB_1}
+C {lab_pin.sym} 1400 1780 0 0 {name=l80 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1660 1750 0 0 {name=CWRFBB2 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 1600 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 1720 0 0 {name=l81 lab=RFBB_2}
+C {lab_pin.sym} 1660 1780 0 0 {name=l82 lab=AVSS}
+C {sg13g2_pr/cap_cpara.sym} 1920 1750 0 0 {name=CWRFBB3 model=cparasitic C=2f spiceprefix=X}
+T {wire 2f: joint between two rppd segments} 1860 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1720 0 0 {name=l83 lab=RFBB_3}
+C {lab_pin.sym} 1920 1780 0 0 {name=l84 lab=AVSS}

@@ -52,3 +52,8 @@ floor) and the cost from 6.2 to 3.6 s per us (`timestep-too-small-at-flips.md` f
 were not kept). **Open:** the budget of 2.5 s per us needs about a third fewer points or PSP evaluations:
 flips that Newton follows at longer steps (then trtol 7, 2.7 s per us in the screen, would hold), or fewer
 sequential transitions per bridge edge (`signoff/pending`, whole_circuit_speed).
+
+**Then the wire loads:** with estimated wire loads on the internal nets that had none, chgtol 1e-12 stopped two
+`static` runs at a leg's body-diode turn-on (`wire-loads-internal-nets.md`), so the whole-circuit decks now use
+chgtol 1e-13: `make cost` at tt reads 4.39 s per us, 1506 points per carrier cycle, 0.944 ms per iteration,
+215 PSP (this change's netlists, schematic).
