@@ -11,7 +11,7 @@ ngspice's `rusage` at release + 5 us and release + 15 us; `atimbre/cost.py` prin
 | blocks redesigned, 16 pF carrier (`cost` at tt, machine loaded) | 211 | 9.1 | 1975 | 3.15 | 1.55 |
 | working state before 02c038d: 48 pF carrier, 12-MOS driver, clamped comparators (`cost` at tt, two other runs on the machine) | 215 | 6.1 | 1901 | 3.12 | 1.07 |
 | commit 03a5a0f (5 ns maximum step; `make cost`, one other run on the machine) | 215 | 6.17 | 2012 | 3.11 | 1.03 |
-| this change: chgtol 1e-12 in the whole-circuit decks, 3 ns maximum step (`make cost`, machine otherwise idle) | 215 | 3.55 | 1138 | 3.31 | 0.99 |
+| commit 6bf8f24: chgtol 1e-12 in the whole-circuit decks, 3 ns maximum step (`make cost`, machine otherwise idle) | 215 | 3.55 | 1138 | 3.31 | 0.99 |
 
 The last row is `make cost` on a working state between commits db17dae and 02c038d (the 48 pF carrier before `carrier-clk-driver.md`, 20 ns maximum step); the same runs take 30-50 % more
 CPU per us with all eight cores busy (the `static` deck, 92 us, took about 21 minutes a point at tt and at
@@ -21,7 +21,7 @@ The test run of commit 02c038d (every whole-circuit bench in the sign-off config
 3 wakeup, idle, powerdown, 30 offset samples, with a 5 ns maximum step) took 49.9 minutes on 8 cores, 286 CPU
 minutes, against 45; the `tone` run alone (195 us at tt) took about 35 minutes of it.
 
-With this change the same benches (and the block benches), run as one `signoff sim` with 8 cores, took 31.0
+With commit 6bf8f24 the same benches (and the block benches), run as one `signoff sim` with 8 cores, took 31.0
 minutes and 176 CPU minutes; `tone` (about 18 minutes of it) is scheduled after the offset samples and the
 static points, so it ends the run. The test run of commit 6bf8f24 (`.ci/run` in a fresh clone with an empty HOME) took
 28.0 minutes on 8 cores, 164 CPU minutes.
@@ -56,4 +56,4 @@ sequential transitions per bridge edge (`signoff/pending`, whole_circuit_speed).
 **Then the wire loads:** with estimated wire loads on the internal nets that had none, chgtol 1e-12 stopped two
 `static` runs at a leg's body-diode turn-on (`wire-loads-internal-nets.md`), so the whole-circuit decks now use
 chgtol 1e-13: `make cost` at tt reads 4.39 s per us, 1506 points per carrier cycle, 0.944 ms per iteration,
-215 PSP (this change's netlists, schematic).
+215 PSP (commit e05707f, schematic).

@@ -48,11 +48,11 @@ on, and Newton failed at steps of 10-30 ps. Rerun to just past each stop (one th
 The looser charge tolerance is what leaves the body-diode turn-on fragile, not the maximum step.
 chgtol 1e-13 costs 4.35 s per us at tt (`cost` deck with 3 ns, netlists of 6bf8f24), against 3.55 with 1e-12.
 
-**Second attempt (this change):** the same loads on the nets of bias, carrier, decap, dvddok, lvlup and tnet
+**Second attempt (commit e05707f):** the same loads on the nets of bias, carrier, decap, dvddok, lvlup and tnet
 (ota's and pwmcmp's nets are left to the drawn core, whose extraction replaces the estimates), with chgtol
 1e-13 in `benches/board.spice`. The two runs that had stopped, `static` at tt, 85 C and at ff_hot, 85 C, both
-finish: eff_pct 92.99 and 93.94 %, gain_err_pct 0.309 and 0.314 %, no unstable cycle (schematic, this change's
-netlists). `make cost` at tt: 4.39 s of CPU per simulated us, 1506 points per carrier cycle, 0.944 ms per
+finish: eff_pct 92.99 and 93.94 %, gain_err_pct 0.309 and 0.314 %, no unstable cycle (schematic, commit e05707f).
+`make cost` at tt: 4.39 s of CPU per simulated us, 1506 points per carrier cycle, 0.944 ms per
 iteration, 215 PSP (3.55 s, 1138 points with chgtol 1e-12 and no loads on these nets). The looser tolerance is
 given up for runs that finish: 4.39 s per us is above the budget of 2.5 and near the 4 that a 45-minute CI
 holds, so `signoff/pending` (whole_circuit_speed) carries the new figure.
