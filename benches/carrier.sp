@@ -6,7 +6,9 @@
 * and the carrier's own AVDD current running and in power-down.
 .include ../build/netlist/bias.spice
 .include ../build/netlist/carrier.spice
+.include ../build/netlist/ota.spice
 .include ../build/netlist/pwmcmp.spice
+.include ../spice/core.spice
 .include ../build/netlist/decap.spice
 .param vdd=3.3 dvdd=1.2
 
@@ -46,18 +48,17 @@ XC en ib_osc tri clk vth vtl vcmo avdd_c avss carrier
 * the bias's OTA output: its consumer's diode-connected 2u/2u PMOS
 XLO ib_ota ib_ota avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XCV vcm avss cparasitic C=50f
-* TRI: the two PWM comparators themselves, biased from the bias cell, as in core.spice (TRI on INP, the
-* OTA's outputs on INN), their other inputs at the M = 0.7 levels VOP = VTL + 0.85 (VTH - VTL) and
-* VON = VTL + 0.15 (VTH - VTL) from the carrier's own ladder, through 2 kohm with 20 pF of the T network's
-* C2 on each; outputs loaded by their wire to the drivers; 30 fF of TRI wire as in analog.spice
-BOP vop_s avss V = v(vtl) + 0.85*(v(vth) - v(vtl))
-BON von_s avss V = v(vtl) + 0.15*(v(vth) - v(vtl))
-ROP vop_s vop 2k
-RON von_s von 2k
-COP vop avss 20p
-CON von avss 20p
-XCA tri vop pwma ib_cmpa en avdd avss pwmcmp
-XCB tri von pwmb ib_cmpb en avdd avss pwmcmp
+* TRI: the two PWM comparators themselves, in the core (spice/core.spice, or the drawn core's extraction),
+* biased from the bias cell (TRI on their INP, the OTA's outputs on INN), their other inputs at the M = 0.7
+* levels VOP = VTL + 0.85 (VTH - VTL) and VON = VTL + 0.15 (VTH - VTL) from the carrier's own ladder, driven
+* stiffly (as the OTA's output is above 20 MHz, with its Miller capacitor and the T network's 20 pF on it; the
+* OTA is left unbiased, IB_OTA at AVDD, and its output stage's current goes into these sources); outputs
+* loaded by their wire to the drivers; 30 fF of TRI wire as in analog.spice. VTH, VTL and VCMO load the
+* carrier's ladder with the OTA's own clamp and CMFB gates.
+BOP vop avss V = v(vtl) + 0.85*(v(vth) - v(vtl))
+BON von avss V = v(vtl) + 0.15*(v(vth) - v(vtl))
+VRS rst avss 0
+XCORE vcmo vcmo vop von tri pwma pwmb vcmo vth vtl avdd ib_cmpa ib_cmpb rst en avdd avss core
 XCWA pwma avss cparasitic C=40f
 XCWB pwmb avss cparasitic C=40f
 XCWT tri avss cparasitic C=30f
@@ -65,15 +66,9 @@ XCWT tri avss cparasitic C=30f
 XKP clkd clk dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XKN clkd clk avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XCWK clk avss cparasitic C=20f
-* VTH, VTL: the OTA output clamp's gates (two 2u/0.5u NMOS each) and their wire
-XH1 avss vth avss avss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-XH2 avss vth avss avss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-XL1 avss vtl avss avss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-XL2 avss vtl avss avss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+* VTH, VTL and VCMO: their wires to the core (analog.spice)
 XCWH vth avss cparasitic C=20f
 XCWL vtl avss cparasitic C=20f
-* VCMO: the OTA's CMFB reference gate (one 8u/1u PMOS) and 150 um of wire
-XM1 avss vcmo avss avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
 XCWM vcmo avss cparasitic C=30f
 
 .save v(en) v(tri) v(clk) v(avdd) v(avss) v(vth) v(vtl) v(vcmo) i(vmc)
