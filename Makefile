@@ -7,8 +7,8 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := decap bias carrier ota tnet pwmcmp driver hbleg dvddok lvlup lvldn
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test pytest signoff main cost clean
-all: netlist rtl
+.PHONY: all netlist rtl layout plot test pytest signoff main cost clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -18,6 +18,24 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The core drawn in Magic (layout/core.tcl): build/layout/core.mag and its device cells, and build/layout/core.gds,
+# the GDS that Magic writes with the rppd's EXTBlock added (layout/extblock.py), which signoff judges.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q 'core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.magic.gds build/layout/core.gds
+
+# The layout's picture for the notes (doc/core-layout.png, committed).
+plot: doc/core-layout.png
+
+doc/core-layout.png: build/layout/core.mag layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
 .PHONY: rtl
 rtl: build/rtl/wakeseq_cosim.vvp

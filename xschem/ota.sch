@@ -333,58 +333,6 @@ C {lab_pin.sym} 120 1610 0 1 {name=l209 lab=D1B}
 C {lab_pin.sym} 80 1640 0 0 {name=l210 lab=NLB}
 C {lab_pin.sym} 120 1670 0 1 {name=l211 lab=AVSS}
 C {lab_pin.sym} 120 1640 0 1 {name=l212 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1640 0 0 {name=CWOUTP model=cparasitic C=20f spiceprefix=X}
-T {wire 20f: to both comparators and the T network} 300 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 1610 0 0 {name=l213 lab=OUTP}
-C {lab_pin.sym} 360 1670 0 0 {name=l214 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 620 1640 0 0 {name=CWOUTN model=cparasitic C=20f spiceprefix=X}
-T {wire 20f: to both comparators and the T network} 560 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1610 0 0 {name=l215 lab=OUTN}
-C {lab_pin.sym} 620 1670 0 0 {name=l216 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 880 1640 0 0 {name=CWD1A model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: short, inside the core} 820 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 1610 0 0 {name=l217 lab=D1A}
-C {lab_pin.sym} 880 1670 0 0 {name=l218 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 1640 0 0 {name=CWD1B model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: short} 1080 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1140 1610 0 0 {name=l219 lab=D1B}
-C {lab_pin.sym} 1140 1670 0 0 {name=l220 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1640 0 0 {name=CWTAIL model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: across the quad} 1340 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 1610 0 0 {name=l221 lab=TAIL}
-C {lab_pin.sym} 1400 1670 0 0 {name=l222 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 1640 0 0 {name=CWINP model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: from the T network} 1600 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1660 1610 0 0 {name=l223 lab=INP}
-C {lab_pin.sym} 1660 1670 0 0 {name=l224 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 1640 0 0 {name=CWINN model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: from the T network} 1860 1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 1610 0 0 {name=l225 lab=INN}
-C {lab_pin.sym} 1920 1670 0 0 {name=l226 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 100 1860 0 0 {name=CWVCMS model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: short} 40 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 1830 0 0 {name=l227 lab=VCMS}
-C {lab_pin.sym} 100 1890 0 0 {name=l228 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1860 0 0 {name=CWIB model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: from the bias cell} 300 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 1830 0 0 {name=l229 lab=IB}
-C {lab_pin.sym} 360 1890 0 0 {name=l230 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 620 1860 0 0 {name=CWNHA model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: clamp mirror gate line} 560 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1830 0 0 {name=l231 lab=NHA}
-C {lab_pin.sym} 620 1890 0 0 {name=l232 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 880 1860 0 0 {name=CWNHB model=cparasitic C=5f spiceprefix=X}
-T {wire 5f} 820 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 1830 0 0 {name=l233 lab=NHB}
-C {lab_pin.sym} 880 1890 0 0 {name=l234 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 1860 0 0 {name=CWNLA model=cparasitic C=5f spiceprefix=X}
-T {wire 5f} 1080 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1140 1830 0 0 {name=l235 lab=NLA}
-C {lab_pin.sym} 1140 1890 0 0 {name=l236 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1860 0 0 {name=CWNLB model=cparasitic C=5f spiceprefix=X}
-T {wire 5f} 1340 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 1830 0 0 {name=l237 lab=NLB}
-C {lab_pin.sym} 1400 1890 0 0 {name=l238 lab=AVSS}
 C {ipin.sym} 100 2180 0 0 {name=p1 lab=INP}
 C {ipin.sym} 220 2180 0 0 {name=p2 lab=INN}
 C {opin.sym} 340 2180 0 0 {name=p3 lab=OUTP}

@@ -131,50 +131,6 @@ C {sg13g2_pr/rppd.sym} 1400 540 0 0 {name=RH w=1e-6 l=66e-6 model=rppd body=AVSS
 T {hysteresis: I x 8.8 % of R, over the preamp gain, is 6.3-7.7 mV, a ratio of resistors} 1340 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 510 0 0 {name=l79 lab=HA}
 C {lab_pin.sym} 1400 570 0 0 {name=l80 lab=HS}
-C {sg13g2_pr/cap_cpara.sym} 1660 540 0 0 {name=CWDA model=cparasitic C=15f spiceprefix=X}
-T {wire 15f: across the 4-unit pair} 1600 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1660 510 0 0 {name=l81 lab=DA}
-C {lab_pin.sym} 1660 570 0 0 {name=l82 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 540 0 0 {name=CWDB model=cparasitic C=15f spiceprefix=X}
-T {wire 15f: across the 4-unit pair} 1860 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 510 0 0 {name=l83 lab=DB}
-C {lab_pin.sym} 1920 570 0 0 {name=l84 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 100 760 0 0 {name=CWTAIL model=cparasitic C=20f spiceprefix=X}
-T {wire 20f: across the 4-unit pair} 40 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 730 0 0 {name=l85 lab=TAIL}
-C {lab_pin.sym} 100 790 0 0 {name=l86 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 360 760 0 0 {name=CWPA model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: short} 300 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 730 0 0 {name=l87 lab=PA}
-C {lab_pin.sym} 360 790 0 0 {name=l88 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 620 760 0 0 {name=CWT2 model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: short} 560 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 730 0 0 {name=l89 lab=T2}
-C {lab_pin.sym} 620 790 0 0 {name=l90 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 880 760 0 0 {name=CWY model=cparasitic C=5f spiceprefix=X}
-T {wire 5f: short} 820 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 730 0 0 {name=l91 lab=Y}
-C {lab_pin.sym} 880 790 0 0 {name=l92 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 760 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: to the cell edge (the route to the driver is the bench load)} 1080 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1140 730 0 0 {name=l93 lab=OUT}
-C {lab_pin.sym} 1140 790 0 0 {name=l94 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 760 0 0 {name=CWIB model=cparasitic C=10f spiceprefix=X}
-T {wire 10f: from the bias cell} 1340 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 730 0 0 {name=l95 lab=IB}
-C {lab_pin.sym} 1400 790 0 0 {name=l96 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1660 760 0 0 {name=CWVBN model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: short} 1600 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1660 730 0 0 {name=l97 lab=VBN}
-C {lab_pin.sym} 1660 790 0 0 {name=l98 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 760 0 0 {name=CWVCL model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: short} 1860 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 730 0 0 {name=l121 lab=VCL}
-C {lab_pin.sym} 1920 790 0 0 {name=l122 lab=AVSS}
-C {sg13g2_pr/cap_cpara.sym} 2180 760 0 0 {name=CWVCS model=cparasitic C=3f spiceprefix=X}
-T {wire 3f: short} 2120 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2180 730 0 0 {name=l123 lab=VCS}
-C {lab_pin.sym} 2180 790 0 0 {name=l124 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {preamp clamp bias: 5 uA (1:1 with MB0) into MKR and RKC} 40 900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 950 0 1 {name=l101 lab=AVDD}
