@@ -1,26 +1,24 @@
 # core: the loop-filter OTA and the two PWM comparators, drawn for IHP SG13G2 in Magic.
 # Run from the project's root in batch:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# It writes build/layout/core.mag and the device cells beside it, and nothing in the source tree.
+# It writes build/layout/core.mag with its cells, and core.magic.gds, all in build/layout; nothing in the sources.
 #
-# Floorplan: three columns side by side, comparator A | OTA | comparator B, comparator B the mirror image of
-# comparator A about the core's vertical axis (device order and its wiring column reversed), so that the two
-# legs see the same wiring. Each column is a stack of device rows; above every row runs a wiring channel.
-# Wiring plan, the same for every device: the kit's generator draws the device with its own guard ring (wells
-# and substrate tied inside, bulk on the ring); below the device its drain and source fingers are strapped on
-# Metal3, its gate on Metal3 across the top; each terminal rises on Metal4 to a Metal3 track of its net in the
-# channel above the row. A net that leaves its channel runs on a Metal4 column at the column's inner side
-# (the wiring column), and the core's ports run on Metal5 trunks along the top, where they are labelled.
+# Floorplan: the OTA in the middle, one comparator cell (cmp) on each side of it, comparator B the mirror image
+# of comparator A about the OTA's vertical axis, so that the two legs' wiring is the same to the last via.
+# The core's ports run on Metal4 trunks along the top, where they are labelled; each block reaches them on
+# Metal5.
+# Each block is a stack of device rows, a wiring channel above every row. The wiring is the same for every
+# device: the kit's generator draws it with its own guard ring (wells and substrate tied inside, the bulk on
+# the ring); below the device its drain and source fingers are strapped on Metal3, its gate runs on Metal3
+# across the top; each terminal rises on Metal4 to a Metal3 track of its net in the channel above. A net in
+# more than one channel drops onto a Metal5 column set at the middle of its pins (clear of other risers and
+# of the capacitors), so that its tracks stay short.
 # Device sizes are the schematic's: the generator's w is one finger's, so w = W/ng with nf = ng.
 
 set out build/layout
 file mkdir $out
 cd $out
-set out .
 drc off
-cellname create core
-load core
-box values 0 0 0 0
 snap internal
 
 # ---- units: the script works in um; Magic's internal unit here is 5 nm ----
@@ -33,8 +31,8 @@ proc rect {layer x1 y1 x2 y2} {
 # a square of side s centred on (x, y)
 proc sq {layer x y s} { set h [expr {$s / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
-# Via stack from metal level a to level b (1..5) at (x, y): one cut per level, 0.5 um metal pads.
-# Cut areas of 0.3 um leave the 0.05 um end enclosure on every side.
+# Via stack from metal level a to level b (1..5) at (x, y): 0.5 um metal pads, 0.3 um cut areas (one cut
+# each, with the 0.05 um end enclosure on every side).
 proc vstack {x y a b} {
     set mets {- metal1 metal2 metal3 metal4 metal5}
     for {set k $a} {$k <= $b} {incr k} { sq [lindex $mets $k] $x $y 0.5 }
@@ -42,15 +40,15 @@ proc vstack {x y a b} {
 }
 
 # ---- device cells from the kit's generators, and their geometry read back from the written cell ----
-set ::cells {}
+set ::made {}
 proc gen {kind args} {
     set name [magic::gencell_makecell sg13g2::$kind {*}$args]
-    if {[lsearch $::cells $name] < 0} {
-        lappend ::cells $name
+    if {[lsearch $::made $name] < 0} {
+        lappend ::made $name
         load $name
         save $name
-        load core
     }
+    load $::cur
     return $name
 }
 # Rectangles of one layer in a written cell, in um (a cell written without 'magscale 1 2' is in 10 nm units).
@@ -72,15 +70,15 @@ proc fixed_bbox {cell} {
     regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> a b c d
     return [list [expr {$a/$u}] [expr {$b/$u}] [expr {$c/$u}] [expr {$d/$u}]]
 }
-proc place {cell x y} {
+# a cell's origin placed at (x, y), mirrored left-right if flip is "h"
+proc place {cell x y {flip ""}} {
     units internal
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [i $x] [i $y]
-    load core
+    if {$flip eq ""} { getcell $cell child 0 0 parent [i $x] [i $y]
+    } else { getcell $cell $flip child 0 0 parent [i $x] [i $y] }
 }
 
-# ---- the wiring record: every escape (net, x, y from which a Metal4 riser starts) per channel ----
-# ::esc($chan) is a list of {net x y}; the channel's tracks are drawn once its rows are placed.
+# ---- the wiring record: every riser (net, x, y where it starts) per channel ----
 proc escape {chan net x y} { lappend ::esc($chan) [list $net $x $y] }
 
 # A MOS unit: the kit's device with its own guard ring, gate contacts at both ends joined in Metal1 (which keeps
@@ -119,15 +117,14 @@ proc mos {chan kind x yb w l nf d g s b} {
         rect via2 [expr {$sx-0.1}] [expr {$ybar+0.1}] [expr {$sx+0.1}] [expr {$ybar+0.4}]
         incr k
     }
-    # gate: via1 and via2 on the top gate bar over the first finger, Metal3 bar across the device
+    # gate: via1 and via2 on the top gate bar over the first finger, Metal3 bar across the device;
+    # the gate's Metal1 grows up into the room left below the ring, for via1's enclosure
     set pcs [lsort -real -index 1 [rects $c polycont]]
-    lassign [lindex $pcs end] a y0 a2 y1
-    set top [expr {$y0}]
+    set top [lindex $pcs end 1]
     set pc [lindex [lsort -real -index 0 [lmap r $pcs {if {[lindex $r 1] == $top} {set r} else continue}]] 0]
     lassign $pc a y0 a2 y1
     set gx [expr {$cx + ($a + $a2)/2.0}]
     set gy [expr {$cy + ($y0 + $y1)/2.0}]
-    # the gate's Metal1 grows up into the room left below the ring, for via1's enclosure
     rect metal1 [expr {$gx-0.2}] [expr {$gy-0.1}] [expr {$gx+0.2}] [expr {$gy+0.35}]
     set gy [expr {$gy + 0.12}]
     sq via1 $gx $gy 0.2
@@ -152,7 +149,8 @@ proc mos {chan kind x yb w l nf d g s b} {
 }
 
 # An rppd resistor of total length L as n straight series segments side by side, joined head to head on
-# Metal2 (the chain runs up the first segment, down the second, ...). Returns the right edge.
+# Metal2 (the chain runs up the first segment, down the second, ...). Segments stay under 37 um. Returns the
+# right edge.
 proc res {chan x yb w L n a bnet} {
     set seg [expr {$L / $n}]
     set c [gen rppd w $w l $seg guard 0 bar 0 full_metal 1 vias 1]
@@ -186,7 +184,7 @@ proc res {chan x yb w L n a bnet} {
 }
 
 # A MIM capacitor: top plate (TopMetal1) and bottom plate (Metal5) both brought out at the top edge.
-# nets: top plate first, as the schematic's.
+# nets: top plate first, as the schematic's. No Metal5 column may cross it (::keepout).
 proc cap {chan x yb w top bot} {
     set c [gen cap_cmim w $w l $w]
     lassign [fixed_bbox $c] fx0 fy0 fx1 fy1
@@ -204,54 +202,34 @@ proc cap {chan x yb w top bot} {
     escape $chan $bot [expr {$xl+1.3}] [expr {$yt+0.9}]
     escape $chan $top [expr {$xl+4.0}] [expr {$yt+2.0}]
     set ::rowtop($chan) [expr {max($::rowtop($chan), $yt + 4.0)}]
-    return [expr {$x + $fx1 - $fx0}]
+    set xe [expr {$x + $fx1 - $fx0}]
+    lappend ::keepout [list [expr {$x - 1.0}] [expr {$xe + 1.0}] [expr {$yb - 1.0}] [expr {$yt + 5.0}]]
+    return $xe
 }
 
 # ---- rows and channels ----
-# A row is a list of device entries; row draws them left to right from x (or right to left, mirrored),
-# returns the row's right (left) end. Gap between devices: 2 um beyond the 1 um bulk tab, which keeps
-# the PMOS wells 1.6 um apart.
-proc row {chan x yb mirror devs} {
+# A row draws its devices left to right from x, 3 um apart (the 1 um bulk tab and 2 um; the PMOS wells stay
+# 1.6 um apart). Returns the row's right end.
+proc row {chan x yb devs} {
     set ::rowtop($chan) $yb
     set ::esc($chan) {}
-    if {$mirror} {
-        # the mirror image: the same devices in reverse order, ending at x
-        set tot 0.0
-        foreach d $devs { set tot [expr {$tot + [devwidth $d] + 3.0}] }
-        set cur [expr {$x - $tot}]
-        foreach d [lreverse $devs] { set cur [expr {[draw $chan [expr {$cur + 1.0}] $yb $d] + 2.0}] }
-        return [expr {$x - $tot}]
-    }
     set cur $x
-    foreach d $devs { set cur [expr {[draw $chan [expr {$cur + 1.0}] $yb $d] + 2.0}] }
+    foreach d $devs {
+        set x1 [expr {$cur + 1.0}]
+        switch [lindex $d 0] {
+            p { lassign $d k w l nf dn g s b; set cur [mos $chan sg13_hv_pmos $x1 $yb $w $l $nf $dn $g $s $b] }
+            n { lassign $d k w l nf dn g s b; set cur [mos $chan sg13_hv_nmos $x1 $yb $w $l $nf $dn $g $s $b] }
+            r { lassign $d k w L n a b; set cur [res $chan $x1 $yb $w $L $n $a $b] }
+            c { lassign $d k w t b; set cur [cap $chan $x1 $yb $w $t $b] }
+        }
+        set cur [expr {$cur + 2.0}]
+    }
     return $cur
 }
-proc draw {chan x yb d} {
-    set kind [lindex $d 0]
-    switch $kind {
-        p  { lassign $d k w l nf dn g s b; return [mos $chan sg13_hv_pmos $x $yb $w $l $nf $dn $g $s $b] }
-        n  { lassign $d k w l nf dn g s b; return [mos $chan sg13_hv_nmos $x $yb $w $l $nf $dn $g $s $b] }
-        r  { lassign $d k w L n a b; return [res $chan $x $yb $w $L $n $a $b] }
-        c  { lassign $d k w t b; return [cap $chan $x $yb $w $t $b] }
-    }
-}
-# the drawn width of a device entry (ring, resistor chain or capacitor), without its left tab
-proc devwidth {d} {
-    set kind [lindex $d 0]
-    switch $kind {
-        p - n {
-            lassign $d k w l nf
-            set c [mosgen [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}] $w $l $nf]
-            lassign [fixed_bbox $c] fx0 fy0 fx1 fy1
-            return [expr {$fx1 - $fx0 + 0.16}]
-        }
-        r { lassign $d k w L n; return [expr {1.4 + $w + ($n-1)*($w+1.6) + $w/2.0}] }
-        c { lassign $d k w; return [expr {$w + 1.2}] }
-    }
-}
 
-# The channel above a row: one Metal3 track per net, in order of first use; each riser ends on its net's
-# track through a via3. Returns the y where the next row may start.
+# The channel above a row: one Metal3 track per net, 0.7 um apart, in order of first use; each riser ends on
+# its net's track through a via3 (the tracks themselves are drawn by wire, once the columns are set).
+# Returns the y where the next row may start.
 proc channel {chan} {
     set y0 [expr {$::rowtop($chan) + 0.8}]
     set nets {}
@@ -260,94 +238,105 @@ proc channel {chan} {
     foreach n $nets {
         set ty [expr {$y0 + 0.35 + 0.7*$k}]
         set ::track($chan,$n) $ty
-        set xs {}
+        set ::pins($chan,$n) {}
         foreach e $::esc($chan) {
             lassign $e nn x y
             if {$nn ne $n} continue
-            lappend xs $x
+            lappend ::pins($chan,$n) $x
             rect metal4 [expr {$x-0.15}] $y [expr {$x+0.15}] [expr {$ty+0.15}]
             sq via3 $x $ty 0.3
         }
-        set ::span($chan,$n) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         incr k
     }
     set ::nets($chan) $nets
     return [expr {$y0 + 0.35 + 0.7*$k + 0.6}]
 }
 
-# The wiring column of a block: every net that is in more than one of its channels, or is a port of the
-# core (ext), gets a Metal4 column; its tracks run to the column. Columns grow away from the rows (left
-# for a mirrored block). Returns {net x} pairs and the column's outer edge.
-proc column {chans x mirror ext} {
-    set count [dict create]
-    foreach ch $chans { foreach n $::nets($ch) { dict incr count $n } }
-    set cols {}
-    set k 0
-    dict for {n cnt} $count {
-        if {$cnt < 2 && ![dict exists $ext $n]} continue
-        set cxp [expr {$mirror ? $x - 0.5 - 0.8*$k : $x + 0.5 + 0.8*$k}]
-        set ylo 1e9; set yhi -1e9
-        foreach ch $chans {
-            if {![info exists ::track($ch,$n)]} continue
-            set ty $::track($ch,$n)
-            lassign $::span($ch,$n) a b
-            if {$mirror} { rect metal3 [expr {$cxp-0.2}] [expr {$ty-0.15}] [expr {$b+0.15}] [expr {$ty+0.15}]
-            } else { rect metal3 [expr {$a-0.15}] [expr {$ty-0.15}] [expr {$cxp+0.2}] [expr {$ty+0.15}] }
-            sq via3 $cxp $ty 0.3
-            set ylo [expr {min($ylo, $ty)}]; set yhi [expr {max($yhi, $ty)}]
-        }
-        if {[dict exists $ext $n]} { set yhi [dict get $ext $n]; if {$ylo > $yhi} { set ylo $yhi } }
-        rect metal4 [expr {$cxp-0.2}] [expr {$ylo-0.2}] [expr {$cxp+0.2}] [expr {$yhi+0.2}]
-        lappend cols $n $cxp
-        incr k
+# Is x free for a Metal5 column of net n from y0 to y1 that lands on the tracks of the channels chs? Its via
+# stacks keep 0.7 um from every riser there, 0.8 um from other columns, and it keeps off the capacitors.
+proc freex {x n chs y0 y1} {
+    foreach ch $chs {
+        foreach e $::esc($ch) { lassign $e nn ex; if {abs($ex - $x) < 0.7} { return 0 } }
     }
-    # single-channel nets: the track alone
-    foreach ch $chans {
-        foreach n $::nets($ch) {
-            if {[dict exists $cols $n]} continue
-            lassign $::span($ch,$n) a b
-            set ty $::track($ch,$n)
-            rect metal3 [expr {$a-0.15}] [expr {$ty-0.15}] [expr {$b+0.15}] [expr {$ty+0.15}]
-        }
-    }
-    return [list $cols [expr {$mirror ? $x - 0.8*$k - 0.5 : $x + 0.8*$k + 0.5}]]
+    foreach c $::cols { lassign $c cx cy0 cy1; if {abs($cx - $x) < 0.8 && $cy1 > $y0 - 0.5 && $cy0 < $y1 + 0.5} { return 0 } }
+    foreach k $::keepout { lassign $k a b c d; if {$x > $a - 0.25 && $x < $b + 0.25 && $y1 > $c && $y0 < $d} { return 0 } }
+    return 1
 }
 
-# ---- blocks ----
-# Device entries: p|n  w(one finger) l nf  drain gate source bulk;  r  w L segments  a b;  c  w  top bottom.
-# Net names are the schematic's; a block's ports are renamed to the core's nets by its map.
-proc block {name x mirror rows map} {
-    set yb 0.0; set chans {}; set r 0; set xe $x
+# The block's wiring. A net in one channel only is a track between its risers. A net in several channels,
+# or one of the block's ports (ext: net -> its top end is wanted), gets a Metal5 column at the middle of its
+# risers, stepped sideways to the nearest free place; its tracks run to the column and drop onto it through
+# via3 and via4. Ports' columns run up to the block's top (top), where wire leaves them; returns {net x}.
+proc wire {chans ext top} {
+    set ::cols {}
+    set count [dict create]
+    foreach ch $chans { foreach n $::nets($ch) { dict lappend count $n $ch } }
+    set ports {}
+    dict for {n chs} $count {
+        set xs {}
+        foreach ch $chs { lappend xs {*}$::pins($ch,$n) }
+        if {[llength $chs] < 2 && [lsearch $ext $n] < 0} {
+            set ch [lindex $chs 0]; set ty $::track($ch,$n)
+            rect metal3 [expr {[tcl::mathfunc::min {*}$xs]-0.15}] [expr {$ty-0.15}] [expr {max([tcl::mathfunc::max {*}$xs]+0.15, [tcl::mathfunc::min {*}$xs]+0.45)}] [expr {$ty+0.15}]
+            continue
+        }
+        set ys [lmap ch $chs {set ::track($ch,$n)}]
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [expr {[lsearch $ext $n] >= 0 ? $top : [tcl::mathfunc::max {*}$ys]}]
+        set xs [lsort -real $xs]
+        set xm [lindex $xs [expr {[llength $xs] / 2}]]
+        set xc ""
+        for {set k 0} {$k < 4000} {incr k} {
+            foreach x [list [expr {$xm + 0.1*$k}] [expr {$xm - 0.1*$k}]] {
+                if {$xc eq "" && [freex $x $n $chs $y0 $y1]} { set xc $x }
+            }
+            if {$xc ne ""} break
+        }
+        if {$xc eq ""} { error "no room for the column of $n" }
+        lappend ::cols [list $xc $y0 $y1]
+        foreach ch $chs {
+            set ty $::track($ch,$n)
+            set p [concat $::pins($ch,$n) $xc]
+            rect metal3 [expr {[tcl::mathfunc::min {*}$p]-0.15}] [expr {$ty-0.15}] [expr {[tcl::mathfunc::max {*}$p]+0.15}] [expr {$ty+0.15}]
+            vstack $xc $ty 3 5
+        }
+        rect metal5 [expr {$xc-0.2}] [expr {$y0-0.2}] [expr {$xc+0.2}] [expr {$y1+0.2}]
+        if {[lsearch $ext $n] >= 0} { lappend ports $n $xc }
+    }
+    return $ports
+}
+
+# A block drawn in the current cell from its rows (bottom first), its origin at its lower left.
+# Returns {ports top right}: ports as {net x}, the top of its columns and its right end.
+proc block {name rows ext} {
+    set yb 0.0; set chans {}; set r 0; set xe 0.0
+    set ::keepout {}
     foreach devs $rows {
         set ch $name.$r
-        set dd {}
-        foreach d $devs {
-            set idx [switch [lindex $d 0] { p - n {list 4 5 6 7} r {list 4 5} c {list 2 3} }]
-            foreach k $idx {
-                set n [lindex $d $k]
-                lset d $k [expr {[dict exists $map $n] ? [dict get $map $n] : "$name/$n"}]
-            }
-            lappend dd $d
-        }
-        set e [row $ch $x $yb $mirror $dd]
-        set xe [expr {$mirror ? min($xe, $e) : max($xe, $e)}]
+        set xe [expr {max($xe, [row $ch 0.0 $yb $devs])}]
         set yb [channel $ch]
         lappend chans $ch
         incr r
     }
-    return [list $chans $xe $yb]
+    set top [expr {$yb + 1.0}]
+    return [list [wire $chans $ext $top] $top $xe]
 }
 
-# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS second stage and output, PMOS bias and
-# tail with dummies, the input pair as ABBA (its dummies at the ends), the rppd loads, hysteresis and clamp.
+# ---- the blocks ----
+# Device entries: p|n  w(one finger) l nf  drain gate source bulk;  r  w L segments  a b;  c  w  top bottom.
+# Net names are the schematic's.
+
+# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS second stage, clamp and output; PMOS bias,
+# tail between dummies, mirror and output; the input pair as ABBA, its dummies at the ends; the rppd loads,
+# hysteresis and clamp reference.
 set cmp_rows {
     {
         {n 8 1 1 VBN VBN AVSS AVSS}
         {n 8 1 8 T2 VBN AVSS AVSS}
         {n 16 1.5 1 PA DA T2 AVSS}
+        {n 32 1 1 DA VCL DB AVSS}
         {n 16 1.5 1 Y DB T2 AVSS}
         {n 4 1 1 VCL VCL VCS AVSS}
-        {n 32 1 1 DA VCL DB AVSS}
         {n 1.5 0.45 1 OUT Y AVSS AVSS}
         {n 2 0.45 1 HS OUT AVSS AVSS}
     } {
@@ -379,10 +368,10 @@ set cmp_rows {
 }
 
 # The OTA, ota (xschem/ota.sch). Bottom to top: NMOS bias, clamps, CMFB diodes and reset switches; the
-# stage-1 loads (fixed FA FB in the middle, CMFB CA CB outside, so that each side's sum has the same centroid)
-# with dummies, and stage 2; PMOS bias, tail with dummies, CMFB and stage-2 sources; the input pair as an
-# ABBA/BAAB quad over two rows with dummies at the ends; the clamp PMOS; Rz and the CM sense resistors;
-# the Miller and sense capacitors.
+# stage-1 loads in the order FA CB FB CA (each side's sum, fixed plus CMFB half, has the same centroid) between
+# dummies, and stage 2; PMOS bias, tail between dummies, CMFB and stage-2 sources; the input pair as an
+# ABBA/BAAB quad over two rows, dummies at the ends; the clamp PMOS; Rz and the CM sense resistors; the Miller
+# and sense capacitors.
 set ota_rows {
     {
         {n 8 4 1 VBN VBN AVSS AVSS}
@@ -403,8 +392,8 @@ set ota_rows {
         {n 2 0.45 1 OUTN RST INP AVSS}
     } {
         {n 16 4 1 AVSS AVSS AVSS AVSS}
-        {n 16 4 1 D1B VCMFB AVSS AVSS}
         {n 16 4 1 D1A VBN AVSS AVSS}
+        {n 16 4 1 D1B VCMFB AVSS AVSS}
         {n 16 4 1 D1B VBN AVSS AVSS}
         {n 16 4 1 D1A VCMFB AVSS AVSS}
         {n 16 4 1 AVSS AVSS AVSS AVSS}
@@ -438,20 +427,20 @@ set ota_rows {
         {p 10 2 2 AVDD AVDD AVDD AVDD}
     } {
         {p 6 2 2 NHA VBPL AVDD AVDD}
-        {p 6 2 2 NHB VBPL AVDD AVDD}
         {p 2 1 1 NHA NHA AVDD AVDD}
-        {p 2 1 1 NHB NHB AVDD AVDD}
         {p 8 1 4 D1A NHA AVDD AVDD}
         {p 8 1 4 D1B NHB AVDD AVDD}
+        {p 2 1 1 NHB NHB AVDD AVDD}
+        {p 6 2 2 NHB VBPL AVDD AVDD}
+        {p 20 1 1 NLA OUTP LT AVDD}
         {p 8 2 2 LT VBPL AVDD AVDD}
         {p 20 1 1 AVSS VTL LT AVDD}
-        {p 20 1 1 NLA OUTP LT AVDD}
         {p 20 1 1 NLB OUTN LT AVDD}
     } {
         {r 1 10 1 ZA D1A}
-        {r 1 10 1 ZB D1B}
         {r 0.5 385 11 OUTP VCMS}
         {r 0.5 385 11 OUTN VCMS}
+        {r 1 10 1 ZB D1B}
     } {
         {c 37.4 OUTP ZA}
         {c 18 OUTP VCMS}
@@ -460,54 +449,55 @@ set ota_rows {
     }
 }
 
+# The comparator cell, drawn once and placed twice.
+cellname create cmp
+set ::cur cmp
+load cmp
+lassign [block cmp $cmp_rows {INP INN OUT IB EN AVDD AVSS}] cmp_ports cmp_top cmp_w
+
+# The core: the OTA from x = 0, comparator A to its left and B, mirrored, to its right, 20 um clear of it.
+cellname create core
+set ::cur core
+load core
+lassign [block ota $ota_rows {INP INN OUTP OUTN VCM VTH VTL IB RST AVDD AVSS}] ota_ports ota_top ota_w
+set axis [expr {$ota_w / 2.0}]
+set dx [expr {$axis + 20.0 + $cmp_w}]
+place cmp [expr {$axis - $dx}] 0.0
+place cmp [expr {$axis + $dx}] 0.0 h
+
+# The port trunks on Metal4 along the top, 1 um apart; each block's port columns rise on Metal5 to their
+# trunk. Which core net each block port is on:
 set ports {INP INN OUTP OUTN TRI PWMA PWMB VCM VTH VTL IB_OTA IB_CMPA IB_CMPB RST EN AVDD AVSS}
-set mapa {INP TRI INN OUTP OUT PWMA IB IB_CMPA EN EN AVDD AVDD AVSS AVSS}
-set mapb {INP TRI INN OUTN OUT PWMB IB IB_CMPB EN EN AVDD AVDD AVSS AVSS}
-set mapo {INP INP INN INN OUTP OUTP OUTN OUTN VCM VCM VTH VTH VTL VTL IB IB_OTA RST RST AVDD AVDD AVSS AVSS}
-
-# comparator A at the left edge, its wiring column at its right; then the OTA with its column at its right;
-# comparator B, its mirror, with its column at its left.
-lassign [block cmpa 0.0 0 $cmp_rows $mapa] cha xa ya
-set wa $xa
-lassign [block ota [expr {$xa + 40.0}] 0 $ota_rows $mapo] cho xo yo
-set xb [expr {$xo + 40.0 + 40.0 + $wa}]
-lassign [block cmpb $xb 1 $cmp_rows $mapb] chb xbl yb
-
-# the port trunks on Metal5 along the top, one per port, 1 um apart
-set ytop [expr {max($ya, $yo, $yb) + 1.0}]
-set ext [dict create]
+set ytop [expr {max($ota_top, $cmp_top) + 1.0}]
 set k 0
-foreach p $ports { dict set ext $p [expr {$ytop + 0.5 + 1.0*$k}]; incr k }
-proc trunks {cols ext} {
-    foreach {n x} $cols {
-        if {![dict exists $ext $n]} continue
-        set y [dict get $ext $n]
-        vstack $x $y 4 5
-        lappend ::tx($n) $x
-    }
+foreach p $ports { set ty($p) [expr {$ytop + 0.5 + 1.0*$k}]; set tx($p) {}; incr k }
+proc rise {x y0 net} {
+    global ty tx
+    rect metal5 [expr {$x-0.2}] $y0 [expr {$x+0.2}] [expr {$ty($net)+0.2}]
+    vstack $x $ty($net) 4 5
+    lappend tx($net) $x
 }
-lassign [column $cha $xa 0 $ext] cola ea
-lassign [column $cho $xo 0 $ext] colo eo
-lassign [column $chb $xbl 1 $ext] colb eb
-trunks $cola $ext
-trunks $colo $ext
-trunks $colb $ext
-
-# each trunk runs from the core's left edge (where its label sits) to its last column
-set xl [expr {-2.0}]
+foreach {n x} $ota_ports { rise $x $ota_top [dict get {INP INP INN INN OUTP OUTP OUTN OUTN VCM VCM VTH VTH VTL VTL IB IB_OTA RST RST AVDD AVDD AVSS AVSS} $n] }
+foreach {n x} $cmp_ports {
+    rise [expr {$axis - $dx + $x}] $cmp_top [dict get {INP TRI INN OUTP OUT PWMA IB IB_CMPA EN EN AVDD AVDD AVSS AVSS} $n]
+    rise [expr {$axis + $dx - $x}] $cmp_top [dict get {INP TRI INN OUTN OUT PWMB IB IB_CMPB EN EN AVDD AVDD AVSS AVSS} $n]
+}
+# each trunk spans its risers and reaches the core's left edge, where it is labelled
+set xl [expr {$axis - $dx - 2.0}]
 foreach p $ports {
-    set y [dict get $ext $p]
-    set xs [lsort -real $::tx($p)]
-    rect metal5 $xl [expr {$y-0.25}] [expr {[lindex $xs end]+0.25}] [expr {$y+0.25}]
+    set y $ty($p)
+    set xs [lsort -real $tx($p)]
+    rect metal4 $xl [expr {$y-0.25}] [expr {[lindex $xs end]+0.25}] [expr {$y+0.25}]
     units internal
     box values [i $xl] [i [expr {$y-0.25}]] [i [expr {$xl+0.5}]] [i [expr {$y+0.25}]]
-    label $p c metal5
+    label $p c metal4
     port make
 }
 
 units internal
 select top cell
 puts "core bbox (um): [lmap v [box values] {expr {$v/200.0}}]"
+save cmp
 save core
 # the GDS as Magic writes it; layout/extblock.py adds the rppd's EXTBlock, which Magic leaves out
 gds write core.magic.gds
