@@ -81,11 +81,16 @@ proc place {cell x y {flip ""}} {
 # ---- the wiring record: every riser (net, x, y where it starts) per channel ----
 proc escape {chan net x y} { lappend ::esc($chan) [list $net $x $y] }
 
+# Every device may be drawn mirrored (m = 1), for the B side of a pair: its cell flipped left-right and its
+# tab and risers on the other side, so that the B side's wiring is the A side's mirror image. Within a device,
+# x positions are offsets from its left edge xl (or, mirrored, from its right edge xr): at {d} gives the x.
+proc at {d} { return [expr {$::m ? $::xr - $d : $::xl + $d}] }
+
 # A MOS unit: the kit's device with its own guard ring, gate contacts at both ends joined in Metal1 (which keeps
 # the ring 0.4 um off the gate ends, pSD.i1/j1), its fingers strapped below it on Metal3 (drains lowest, then
-# sources), the gate on a Metal3 bar along the top, the ring tied through a via stack at its left side.
-# The fingers' Metal2 stops 0.3 um short of the top gate bar (M2.b). Its left ring edge sits at x; yb is the
-# row's base. Returns the ring's right edge.
+# sources), the gate on a Metal3 bar along the top, the ring tied through a via stack at its side.
+# The fingers' Metal2 stops 0.3 um short of the top gate bar (M2.b). It spans x .. its right edge, which it
+# returns; yb is the row's base.
 # nets: drain gate source bulk. Even diffusion stripes are drains, odd ones sources.
 proc mosgen {kind w l nf} {
     # the ring stands 0.4 um further off the gate contacts than the generator's minimum (0.22 um), room for via1
@@ -99,17 +104,18 @@ proc mos {chan kind x yb w l nf d g s b} {
     set ry [expr {-$fy0 + 0.08}]
     set cx [expr {$x + $ro}]
     set cy [expr {$yb + 2.0 + $ry}]              ;# 2 um strap zone below the ring
-    place $c $cx $cy
+    set sg [expr {$::m ? -1.0 : 1.0}]
+    place $c $cx $cy [expr {$::m ? "h" : ""}]
     set dc [expr {$kind eq "sg13_hv_pmos" ? "hvpdiffc" : "hvndiffc"}]
     set stripes [lsort -real -index 0 [rects $c $dc]]
-    set xl $x; set xr [expr {$x + 2*$ro}]
+    set ::xl $x; set ::xr [expr {$x + 2*$ro}]
     # straps: D bar [yb+0.2, yb+0.7], S bar [yb+1.0, yb+1.5], both across the device
-    rect metal3 $xl [expr {$yb+0.2}] $xr [expr {$yb+0.7}]
-    rect metal3 $xl [expr {$yb+1.0}] $xr [expr {$yb+1.5}]
+    rect metal3 $::xl [expr {$yb+0.2}] $::xr [expr {$yb+0.7}]
+    rect metal3 $::xl [expr {$yb+1.0}] $::xr [expr {$yb+1.5}]
     set k 0
     foreach st $stripes {
         lassign $st a y0 a2 y1
-        set sx [expr {$cx + ($a + $a2)/2.0}]
+        set sx [expr {$cx + $sg*($a + $a2)/2.0}]
         set ylo [expr {$cy + $y0}]; set yhi [expr {$cy + $y1 - 0.3}]
         rect via1 [expr {$sx-0.1}] [expr {$ylo+0.05}] [expr {$sx+0.1}] $yhi
         set ybar [expr {$k % 2 == 0 ? $yb + 0.2 : $yb + 1.0}]
@@ -123,34 +129,33 @@ proc mos {chan kind x yb w l nf d g s b} {
     set top [lindex $pcs end 1]
     set pc [lindex [lsort -real -index 0 [lmap r $pcs {if {[lindex $r 1] == $top} {set r} else continue}]] 0]
     lassign $pc a y0 a2 y1
-    set gx [expr {$cx + ($a + $a2)/2.0}]
+    set gx [expr {$cx + $sg*($a + $a2)/2.0}]
     set gy [expr {$cy + ($y0 + $y1)/2.0}]
     rect metal1 [expr {$gx-0.2}] [expr {$gy-0.1}] [expr {$gx+0.2}] [expr {$gy+0.35}]
     set gy [expr {$gy + 0.12}]
     sq via1 $gx $gy 0.2
     rect metal2 [expr {$gx-0.4}] [expr {$gy-0.1}] [expr {$gx+0.4}] [expr {$gy+0.1}]
     sq via2 $gx $gy 0.2
-    rect metal3 $xl [expr {$gy-0.2}] $xr [expr {$gy+0.2}]
-    # bulk: Metal1 tab off the ring's left side, stacked up to Metal4
-    set by $cy
-    rect metal1 [expr {$xl-0.85}] [expr {$by-0.25}] [expr {$xl+0.16}] [expr {$by+0.25}]
-    vstack [expr {$xl-0.6}] $by 1 4
-    # risers 0.7 um apart: gate, source, drain over the device, bulk at its left
-    set xg [expr {$xl+0.35}]; set xs [expr {$xl+1.05}]; set xd [expr {$xl+1.75}]
-    vstack $xg $gy 3 4
-    vstack $xs [expr {$yb+1.25}] 3 4
-    vstack $xd [expr {$yb+0.45}] 3 4
-    escape $chan $g $xg $gy
-    escape $chan $s $xs [expr {$yb+1.25}]
-    escape $chan $d $xd [expr {$yb+0.45}]
-    escape $chan $b [expr {$xl-0.6}] $by
+    rect metal3 $::xl [expr {$gy-0.2}] $::xr [expr {$gy+0.2}]
+    # bulk: Metal1 tab off the ring's side, stacked up to Metal4
+    rect metal1 [at -0.85] [expr {$cy-0.25}] [at 0.16] [expr {$cy+0.25}]
+    vstack [at -0.6] $cy 1 4
+    # risers 0.7 um apart: gate, source, drain over the device, bulk beside it
+    vstack [at 0.35] $gy 3 4
+    vstack [at 1.05] [expr {$yb+1.25}] 3 4
+    vstack [at 1.75] [expr {$yb+0.45}] 3 4
+    escape $chan $g [at 0.35] $gy
+    escape $chan $s [at 1.05] [expr {$yb+1.25}]
+    escape $chan $d [at 1.75] [expr {$yb+0.45}]
+    escape $chan $b [at -0.6] $cy
     set ::rowtop($chan) [expr {max($::rowtop($chan), $cy + $ry + 0.7)}]
-    return $xr
+    return $::xr
 }
 
 # An rppd resistor of total length L as n straight series segments side by side, joined head to head on
-# Metal2 (the chain runs up the first segment, down the second, ...). Segments stay under 37 um. Returns the
-# right edge.
+# Metal2 (the chain runs up the first segment, down the second, ...). Segments stay under 37 um (longer ones
+# extract 0.5 um short). It spans x .. its right edge, which it returns.
+proc reswidth {w n} { return [expr {$w + ($n-1)*($w+1.6) + 1.9}] }
 proc res {chan x yb w L n a bnet} {
     set seg [expr {$L / $n}]
     set c [gen rppd w $w l $seg guard 0 bar 0 full_metal 1 vias 1]
@@ -161,26 +166,27 @@ proc res {chan x yb w L n a bnet} {
     set ht [expr {($q0+$q1)/2.0}]
     set pitch [expr {$w + 1.6}]
     set cy [expr {$yb + 1.0 - $hb}]
+    set ::xl $x; set ::xr [expr {$x + [reswidth $w $n]}]
     for {set k 0} {$k < $n} {incr k} {
-        set sx [expr {$x + 0.5 + $w/2.0 + $k*$pitch}]
+        set sx [at [expr {0.5 + $w/2.0 + $k*$pitch}]]
         place $c $sx $cy
         if {$k > 0} {
             set hy [expr {$cy + (($k % 2) ? $ht : $hb)}]
-            rect metal2 [expr {$sx - $pitch}] [expr {$hy-0.15}] $sx [expr {$hy+0.15}]
+            rect metal2 [at [expr {0.5 + $w/2.0 + ($k-1)*$pitch}]] [expr {$hy-0.15}] $sx [expr {$hy+0.15}]
         }
     }
-    set x0 [expr {$x + 0.5 + $w/2.0}]
-    set xe [expr {$x0 + ($n-1)*$pitch}]
+    set d0 [expr {0.5 + $w/2.0}]
+    set de [expr {$d0 + ($n-1)*$pitch}]
     set ye [expr {$cy + (($n % 2) ? $ht : $hb)}]
-    # the far end steps 0.9 um right on Metal2 before it rises, clear of the first segment's riser
-    set xf [expr {$xe + $w/2.0 + 0.9}]
-    rect metal2 $xe [expr {$ye-0.15}] $xf [expr {$ye+0.15}]
-    vstack $x0 [expr {$cy+$hb}] 2 4
-    vstack $xf $ye 2 4
-    escape $chan $a $x0 [expr {$cy+$hb}]
-    escape $chan $bnet $xf $ye
+    # the far end steps 0.9 um aside on Metal2 before it rises, clear of the first segment's riser
+    set df [expr {$de + $w/2.0 + 0.9}]
+    rect metal2 [at $de] [expr {$ye-0.15}] [at $df] [expr {$ye+0.15}]
+    vstack [at $d0] [expr {$cy+$hb}] 2 4
+    vstack [at $df] $ye 2 4
+    escape $chan $a [at $d0] [expr {$cy+$hb}]
+    escape $chan $bnet [at $df] $ye
     set ::rowtop($chan) [expr {max($::rowtop($chan), $cy + $ht + 0.5)}]
-    return [expr {$xf + 0.5}]
+    return $::xr
 }
 
 # A MIM capacitor: top plate (TopMetal1) and bottom plate (Metal5) both brought out at the top edge.
@@ -188,41 +194,56 @@ proc res {chan x yb w L n a bnet} {
 proc cap {chan x yb w top bot} {
     set c [gen cap_cmim w $w l $w]
     lassign [fixed_bbox $c] fx0 fy0 fx1 fy1
+    set ::xl $x; set ::xr [expr {$x + $fx1 - $fx0}]
     set cx [expr {$x - $fx0}]; set cy [expr {$yb + 0.5 - $fy0}]
     place $c $cx $cy
-    set yt [expr {$cy + $fy1}]; set xl $x
+    set yt [expr {$cy + $fy1}]
     # bottom plate: Metal5 tab up, via4 to the riser
-    rect metal5 [expr {$xl+1.0}] [expr {$yt-0.5}] [expr {$xl+1.6}] [expr {$yt+1.3}]
-    vstack [expr {$xl+1.3}] [expr {$yt+0.9}] 4 5
+    rect metal5 [at 1.0] [expr {$yt-0.5}] [at 1.6] [expr {$yt+1.3}]
+    vstack [at 1.3] [expr {$yt+0.9}] 4 5
     # top plate: TopMetal1 tab up over the plate's edge onto a Metal5 island
-    rect metal6 [expr {$xl+3.0}] [expr {$yt-3.0}] [expr {$xl+5.0}] [expr {$yt+4.0}]
-    rect metal5 [expr {$xl+3.0}] [expr {$yt+1.5}] [expr {$xl+5.0}] [expr {$yt+4.0}]
-    rect via5 [expr {$xl+3.4}] [expr {$yt+2.8}] [expr {$xl+4.6}] [expr {$yt+3.6}]
-    vstack [expr {$xl+4.0}] [expr {$yt+2.0}] 4 5
-    escape $chan $bot [expr {$xl+1.3}] [expr {$yt+0.9}]
-    escape $chan $top [expr {$xl+4.0}] [expr {$yt+2.0}]
+    rect metal6 [at 3.0] [expr {$yt-3.0}] [at 5.0] [expr {$yt+4.0}]
+    rect metal5 [at 3.0] [expr {$yt+1.5}] [at 5.0] [expr {$yt+4.0}]
+    rect via5 [at 3.4] [expr {$yt+2.8}] [at 4.6] [expr {$yt+3.6}]
+    vstack [at 4.0] [expr {$yt+2.0}] 4 5
+    escape $chan $bot [at 1.3] [expr {$yt+0.9}]
+    escape $chan $top [at 4.0] [expr {$yt+2.0}]
     set ::rowtop($chan) [expr {max($::rowtop($chan), $yt + 4.0)}]
-    set xe [expr {$x + $fx1 - $fx0}]
-    lappend ::keepout [list [expr {$x - 1.0}] [expr {$xe + 1.0}] [expr {$yb - 1.0}] [expr {$yt + 5.0}]]
-    return $xe
+    lappend ::keepout [list [expr {$::xl - 1.0}] [expr {$::xr + 1.0}] [expr {$yb - 1.0}] [expr {$yt + 5.0}]]
+    return $::xr
 }
 
 # ---- rows and channels ----
-# A row draws its devices left to right from x, 3 um apart (the 1 um bulk tab and 2 um; the PMOS wells stay
-# 1.6 um apart). Returns the row's right end.
-proc row {chan x yb devs} {
+# A row draws its devices left to right, 3 um apart (the 1 um bulk tab and 2 um; the PMOS wells stay 1.6 um
+# apart), centred on x = 0. A device entry ending in m is drawn mirrored (its tab on the right); {g w} is a
+# gap of w um.
+proc devwidth {d} {
+    switch [lindex $d 0] {
+        p - n { lassign $d k w l nf
+                lassign [fixed_bbox [mosgen [expr {$k eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}] $w $l $nf]] a b c e
+                return [expr {$c - $a + 0.16}] }
+        r { lassign $d k w L n; return [reswidth $w $n] }
+        c { lassign $d k w; return [expr {[lindex [fixed_bbox [gen cap_cmim w $w l $w]] 2] * 2.0}] }
+        g { return [expr {[lindex $d 1] - 3.0}] }
+    }
+}
+proc row {chan yb devs} {
     set ::rowtop($chan) $yb
     set ::esc($chan) {}
-    set cur $x
+    set tot 0.0
+    foreach d $devs { set tot [expr {$tot + [devwidth $d] + 3.0}] }
+    set cur [expr {-$tot / 2.0}]
     foreach d $devs {
-        set x1 [expr {$cur + 1.0}]
+        set ::m [expr {[lindex $d end] eq "m"}]
+        set x1 [expr {$cur + ($::m ? 2.0 : 1.0)}]
         switch [lindex $d 0] {
             p { lassign $d k w l nf dn g s b; set cur [mos $chan sg13_hv_pmos $x1 $yb $w $l $nf $dn $g $s $b] }
             n { lassign $d k w l nf dn g s b; set cur [mos $chan sg13_hv_nmos $x1 $yb $w $l $nf $dn $g $s $b] }
             r { lassign $d k w L n a b; set cur [res $chan $x1 $yb $w $L $n $a $b] }
             c { lassign $d k w t b; set cur [cap $chan $x1 $yb $w $t $b] }
+            g { set cur [expr {$cur + [lindex $d 1] - 2.0}] }
         }
-        set cur [expr {$cur + 2.0}]
+        set cur [expr {$cur + ($::m ? 1.0 : 2.0)}]
     }
     return $cur
 }
@@ -287,7 +308,9 @@ proc wire {chans ext top} {
         set xm [lindex $xs [expr {[llength $xs] / 2}]]
         set xc ""
         for {set k 0} {$k < 4000} {incr k} {
-            foreach x [list [expr {$xm + 0.1*$k}] [expr {$xm - 0.1*$k}]] {
+            # outward first, so that a pair's two columns are mirror images about x = 0
+            set sd [expr {$xm < 0 ? -1.0 : 1.0}]
+            foreach x [list [expr {$xm + $sd*0.1*$k}] [expr {$xm - $sd*0.1*$k}]] {
                 if {$xc eq "" && [freex $x $n $chs $y0 $y1]} { set xc $x }
             }
             if {$xc ne ""} break
@@ -313,7 +336,7 @@ proc block {name rows ext} {
     set ::keepout {}
     foreach devs $rows {
         set ch $name.$r
-        set xe [expr {max($xe, [row $ch 0.0 $yb $devs])}]
+        set xe [expr {max($xe, [row $ch $yb $devs])}]
         set yb [channel $ch]
         lappend chans $ch
         incr r
@@ -326,16 +349,16 @@ proc block {name rows ext} {
 # Device entries: p|n  w(one finger) l nf  drain gate source bulk;  r  w L segments  a b;  c  w  top bottom.
 # Net names are the schematic's.
 
-# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS second stage, clamp and output; PMOS bias,
-# tail between dummies, mirror and output; the input pair as ABBA, its dummies at the ends; the rppd loads,
-# hysteresis and clamp reference.
+# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS second stage about its clamp MKC, bias,
+# output; PMOS bias, tail between dummies, mirror and output; the input pair as ABBA, its dummies at the ends,
+# the B half the A half's mirror; the rppd loads, hysteresis and clamp reference.
 set cmp_rows {
     {
         {n 8 1 1 VBN VBN AVSS AVSS}
         {n 8 1 8 T2 VBN AVSS AVSS}
         {n 16 1.5 1 PA DA T2 AVSS}
         {n 32 1 1 DA VCL DB AVSS}
-        {n 16 1.5 1 Y DB T2 AVSS}
+        {n 16 1.5 1 Y DB T2 AVSS m}
         {n 4 1 1 VCL VCL VCS AVSS}
         {n 1.5 0.45 1 OUT Y AVSS AVSS}
         {n 2 0.45 1 HS OUT AVSS AVSS}
@@ -346,127 +369,136 @@ set cmp_rows {
         {p 8 2 1 VCL IB AVDD AVDD}
         {p 16 2 1 AVDD AVDD AVDD AVDD}
         {p 16 2 8 TAIL IB AVDD AVDD}
-        {p 16 2 1 AVDD AVDD AVDD AVDD}
+        {p 16 2 1 AVDD AVDD AVDD AVDD m}
         {p 4 1 1 PA PA AVDD AVDD}
-        {p 4 1 1 Y PA AVDD AVDD}
+        {p 4 1 1 Y PA AVDD AVDD m}
         {p 1 0.45 1 Y EN AVDD AVDD}
         {p 6 0.45 1 OUT Y AVDD AVDD}
     } {
         {p 12.5 1 1 AVDD AVDD AVDD AVDD}
         {p 12.5 1 8 DA INP TAIL TAIL}
         {p 12.5 1 8 DB INN TAIL TAIL}
-        {p 12.5 1 8 DB INN TAIL TAIL}
-        {p 12.5 1 8 DA INP TAIL TAIL}
-        {p 12.5 1 1 AVDD AVDD AVDD AVDD}
+        {p 12.5 1 8 DB INN TAIL TAIL m}
+        {p 12.5 1 8 DA INP TAIL TAIL m}
+        {p 12.5 1 1 AVDD AVDD AVDD AVDD m}
     } {
         {r 2 134.4 4 DA HA}
         {r 2 57.6 2 HA AVSS}
-        {r 2 183.6 5 DB AVSS}
         {r 1 66 2 HA HS}
+        {r 2 183.6 5 DB AVSS m}
         {r 1 620 20 VCS AVSS}
     }
 }
 
-# The OTA, ota (xschem/ota.sch). Bottom to top: NMOS bias, clamps, CMFB diodes and reset switches; the
-# stage-1 loads in the order FA CB FB CA (each side's sum, fixed plus CMFB half, has the same centroid) between
-# dummies, and stage 2; PMOS bias, tail between dummies, CMFB and stage-2 sources; the input pair as an
-# ABBA/BAAB quad over two rows, dummies at the ends; the clamp PMOS; Rz and the CM sense resistors; the Miller
-# and sense capacitors.
+# The OTA, ota (xschem/ota.sch), each row's B side the mirror image of its A side about the core's axis.
+# Bottom to top: NMOS reset switches, clamp mirrors and bias about the clamp tail and reference; the stage-1
+# loads in the order FA CB FB CA (each side's sum, fixed plus CMFB half, has the same centroid) between
+# dummies, stage 2 at the ends; PMOS stage-2 sources, CMFB pair, bias and tail between dummies; the input pair
+# as an ABBA/BAAB quad over two rows, dummies at the ends; the clamp PMOS; Rz and the CM sense resistors;
+# the Miller and sense capacitors, 8 um apart, where the port columns pass between them.
 set ota_rows {
     {
+        {n 2 0.45 1 OUTP RST INN AVSS}
+        {n 8 1 2 D1A NLA AVSS AVSS}
+        {n 1 1 1 NLA NLA AVSS AVSS}
+        {n 12 4 1 NLA VBN AVSS AVSS}
+        {n 20 1 1 NHA OUTP HT AVSS}
+        {n 8 4 1 VCMFB VCMFB AVSS AVSS}
         {n 8 4 1 VBN VBN AVSS AVSS}
-        {n 8 4 1 VBPL VBN AVSS AVSS}
         {n 16 4 1 HT VBN AVSS AVSS}
         {n 20 1 1 AVDD VTH HT AVSS}
-        {n 20 1 1 NHA OUTP HT AVSS}
-        {n 20 1 1 NHB OUTN HT AVSS}
-        {n 12 4 1 NLA VBN AVSS AVSS}
-        {n 12 4 1 NLB VBN AVSS AVSS}
-        {n 1 1 1 NLA NLA AVSS AVSS}
-        {n 1 1 1 NLB NLB AVSS AVSS}
-        {n 8 1 2 D1A NLA AVSS AVSS}
-        {n 8 1 2 D1B NLB AVSS AVSS}
-        {n 8 4 1 VCMFB VCMFB AVSS AVSS}
-        {n 8 4 1 CMB CMB AVSS AVSS}
-        {n 2 0.45 1 OUTP RST INN AVSS}
-        {n 2 0.45 1 OUTN RST INP AVSS}
+        {n 8 4 1 VBPL VBN AVSS AVSS}
+        {n 8 4 1 CMB CMB AVSS AVSS m}
+        {n 20 1 1 NHB OUTN HT AVSS m}
+        {n 12 4 1 NLB VBN AVSS AVSS m}
+        {n 1 1 1 NLB NLB AVSS AVSS m}
+        {n 8 1 2 D1B NLB AVSS AVSS m}
+        {n 2 0.45 1 OUTN RST INP AVSS m}
     } {
+        {n 10 1 4 OUTP D1A AVSS AVSS}
         {n 16 4 1 AVSS AVSS AVSS AVSS}
         {n 16 4 1 D1A VBN AVSS AVSS}
         {n 16 4 1 D1B VCMFB AVSS AVSS}
-        {n 16 4 1 D1B VBN AVSS AVSS}
-        {n 16 4 1 D1A VCMFB AVSS AVSS}
-        {n 16 4 1 AVSS AVSS AVSS AVSS}
-        {n 10 1 4 OUTP D1A AVSS AVSS}
-        {n 10 1 4 OUTN D1B AVSS AVSS}
+        {n 16 4 1 D1B VBN AVSS AVSS m}
+        {n 16 4 1 D1A VCMFB AVSS AVSS m}
+        {n 16 4 1 AVSS AVSS AVSS AVSS m}
+        {n 10 1 4 OUTN D1B AVSS AVSS m}
     } {
+        {p 8 2 4 OUTP IB AVDD AVDD}
+        {p 8 1 1 VCMFB VCMS TCM TCM}
         {p 2 2 1 IB IB AVDD AVDD}
-        {p 2 2 1 VBN IB AVDD AVDD}
-        {p 4 2 2 VBPL VBPL AVDD AVDD}
         {p 8 2 1 AVDD AVDD AVDD AVDD}
         {p 8 2 8 TAIL VBPL AVDD AVDD}
-        {p 8 2 1 AVDD AVDD AVDD AVDD}
-        {p 8 2 2 TCM VBPL AVDD AVDD}
-        {p 8 1 1 VCMFB VCMS TCM TCM}
-        {p 8 1 1 CMB VCM TCM TCM}
-        {p 8 2 4 OUTP IB AVDD AVDD}
-        {p 8 2 4 OUTN IB AVDD AVDD}
+        {p 8 2 1 AVDD AVDD AVDD AVDD m}
+        {p 2 2 1 VBN IB AVDD AVDD m}
+        {p 4 2 2 VBPL VBPL AVDD AVDD m}
+        {p 8 2 2 TCM VBPL AVDD AVDD m}
+        {p 8 1 1 CMB VCM TCM TCM m}
+        {p 8 2 4 OUTN IB AVDD AVDD m}
     } {
         {p 10 2 2 AVDD AVDD AVDD AVDD}
         {p 10 2 2 D1A INP TAIL TAIL}
         {p 10 2 2 D1B INN TAIL TAIL}
-        {p 10 2 2 D1B INN TAIL TAIL}
-        {p 10 2 2 D1A INP TAIL TAIL}
-        {p 10 2 2 AVDD AVDD AVDD AVDD}
+        {p 10 2 2 D1B INN TAIL TAIL m}
+        {p 10 2 2 D1A INP TAIL TAIL m}
+        {p 10 2 2 AVDD AVDD AVDD AVDD m}
     } {
         {p 10 2 2 AVDD AVDD AVDD AVDD}
         {p 10 2 2 D1B INN TAIL TAIL}
         {p 10 2 2 D1A INP TAIL TAIL}
-        {p 10 2 2 D1A INP TAIL TAIL}
-        {p 10 2 2 D1B INN TAIL TAIL}
-        {p 10 2 2 AVDD AVDD AVDD AVDD}
+        {p 10 2 2 D1A INP TAIL TAIL m}
+        {p 10 2 2 D1B INN TAIL TAIL m}
+        {p 10 2 2 AVDD AVDD AVDD AVDD m}
     } {
         {p 6 2 2 NHA VBPL AVDD AVDD}
         {p 2 1 1 NHA NHA AVDD AVDD}
         {p 8 1 4 D1A NHA AVDD AVDD}
-        {p 8 1 4 D1B NHB AVDD AVDD}
-        {p 2 1 1 NHB NHB AVDD AVDD}
-        {p 6 2 2 NHB VBPL AVDD AVDD}
         {p 20 1 1 NLA OUTP LT AVDD}
         {p 8 2 2 LT VBPL AVDD AVDD}
-        {p 20 1 1 AVSS VTL LT AVDD}
-        {p 20 1 1 NLB OUTN LT AVDD}
+        {p 20 1 1 AVSS VTL LT AVDD m}
+        {p 20 1 1 NLB OUTN LT AVDD m}
+        {p 8 1 4 D1B NHB AVDD AVDD m}
+        {p 2 1 1 NHB NHB AVDD AVDD m}
+        {p 6 2 2 NHB VBPL AVDD AVDD m}
     } {
         {r 1 10 1 ZA D1A}
         {r 0.5 385 11 OUTP VCMS}
-        {r 0.5 385 11 OUTN VCMS}
-        {r 1 10 1 ZB D1B}
+        {r 0.5 385 11 OUTN VCMS m}
+        {r 1 10 1 ZB D1B m}
     } {
         {c 37.4 OUTP ZA}
+        {g 8}
         {c 18 OUTP VCMS}
-        {c 18 OUTN VCMS}
-        {c 37.4 OUTN ZB}
+        {g 8}
+        {c 18 OUTN VCMS m}
+        {g 8}
+        {c 37.4 OUTN ZB m}
     }
 }
+
+proc extent {} { units internal; select top cell; return [lmap v [box values] {expr {$v / 200.0}}] }
 
 # The comparator cell, drawn once and placed twice.
 cellname create cmp
 set ::cur cmp
 load cmp
 lassign [block cmp $cmp_rows {INP INN OUT IB EN AVDD AVSS}] cmp_ports cmp_top cmp_w
+lassign [extent] cx0 cy0 cx1 cy1
 
-# The core: the OTA from x = 0, comparator A to its left and B, mirrored, to its right, 20 um clear of it.
+# The core: the OTA about x = 0, comparator A to its left and B, its mirror image, to its right, 20 um clear.
 cellname create core
 set ::cur core
 load core
 lassign [block ota $ota_rows {INP INN OUTP OUTN VCM VTH VTL IB RST AVDD AVSS}] ota_ports ota_top ota_w
-set axis [expr {$ota_w / 2.0}]
-set dx [expr {$axis + 20.0 + $cmp_w}]
-place cmp [expr {$axis - $dx}] 0.0
-place cmp [expr {$axis + $dx}] 0.0 h
+lassign [extent] ox0 oy0 ox1 oy1
+set h [expr {max(-$ox0, $ox1) + 20.0}]
+set xa [expr {-$h - $cx1}]
+set xb [expr {$h + $cx1}]
+place cmp $xa 0.0
+place cmp $xb 0.0 h
 
 # The port trunks on Metal4 along the top, 1 um apart; each block's port columns rise on Metal5 to their
-# trunk. Which core net each block port is on:
+# trunk. Which core net each block port is on is given at each rise.
 set ports {INP INN OUTP OUTN TRI PWMA PWMB VCM VTH VTL IB_OTA IB_CMPA IB_CMPB RST EN AVDD AVSS}
 set ytop [expr {max($ota_top, $cmp_top) + 1.0}]
 set k 0
@@ -479,17 +511,19 @@ proc rise {x y0 net} {
 }
 foreach {n x} $ota_ports { rise $x $ota_top [dict get {INP INP INN INN OUTP OUTP OUTN OUTN VCM VCM VTH VTH VTL VTL IB IB_OTA RST RST AVDD AVDD AVSS AVSS} $n] }
 foreach {n x} $cmp_ports {
-    rise [expr {$axis - $dx + $x}] $cmp_top [dict get {INP TRI INN OUTP OUT PWMA IB IB_CMPA EN EN AVDD AVDD AVSS AVSS} $n]
-    rise [expr {$axis + $dx - $x}] $cmp_top [dict get {INP TRI INN OUTN OUT PWMB IB IB_CMPB EN EN AVDD AVDD AVSS AVSS} $n]
+    rise [expr {$xa + $x}] $cmp_top [dict get {INP TRI INN OUTP OUT PWMA IB IB_CMPA EN EN AVDD AVDD AVSS AVSS} $n]
+    rise [expr {$xb - $x}] $cmp_top [dict get {INP TRI INN OUTN OUT PWMB IB IB_CMPB EN EN AVDD AVDD AVSS AVSS} $n]
 }
-# each trunk spans its risers and reaches the core's left edge, where it is labelled
-set xl [expr {$axis - $dx - 2.0}]
+# each trunk spans its risers and no further, so that the two legs' ports (PWMA, PWMB; IB_CMPA, IB_CMPB)
+# carry the same wire; the label sits at its left end
 foreach p $ports {
     set y $ty($p)
     set xs [lsort -real $tx($p)]
-    rect metal4 $xl [expr {$y-0.25}] [expr {[lindex $xs end]+0.25}] [expr {$y+0.25}]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    set x1 [expr {max([lindex $xs end], [lindex $xs 0] + 1.0) + 0.25}]
+    rect metal4 $x0 [expr {$y-0.25}] $x1 [expr {$y+0.25}]
     units internal
-    box values [i $xl] [i [expr {$y-0.25}]] [i [expr {$xl+0.5}]] [i [expr {$y+0.25}]]
+    box values [i $x0] [i [expr {$y-0.25}]] [i [expr {$x0+0.5}]] [i [expr {$y+0.25}]]
     label $p c metal4
     port make
 }
