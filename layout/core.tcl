@@ -89,7 +89,8 @@ proc at {d} { return [expr {$::m ? $::xr - $d : $::xl + $d}] }
 # A MOS unit: the kit's device with its own guard ring, gate contacts at both ends joined in Metal1 (which keeps
 # the ring 0.4 um off the gate ends, pSD.i1/j1), its fingers strapped below it on Metal3 (drains lowest, then
 # sources), the gate on a Metal3 bar along the top, the ring tied through a via stack at its side.
-# The fingers' Metal2 stops 0.3 um short of the top gate bar (M2.b). It spans x .. its right edge, which it
+# Each finger leaves its Metal1 through via1 at its lower end only: no Metal2 runs along the fingers, which
+# keeps drain-source and drain-gate coupling to the device's own. It spans x .. its right edge, which it
 # returns; yb is the row's base.
 # nets: drain gate source bulk. Even diffusion stripes are drains, odd ones sources.
 proc mosgen {kind w l nf} {
@@ -116,7 +117,7 @@ proc mos {chan kind x yb w l nf d g s b} {
     foreach st $stripes {
         lassign $st a y0 a2 y1
         set sx [expr {$cx + $sg*($a + $a2)/2.0}]
-        set ylo [expr {$cy + $y0}]; set yhi [expr {$cy + $y1 - 0.3}]
+        set ylo [expr {$cy + $y0}]; set yhi [expr {min($cy + $y1 - 0.3, $ylo + 0.65)}]
         rect via1 [expr {$sx-0.1}] [expr {$ylo+0.05}] [expr {$sx+0.1}] $yhi
         set ybar [expr {$k % 2 == 0 ? $yb + 0.2 : $yb + 1.0}]
         rect metal2 [expr {$sx-0.1}] [expr {$ybar+0.05}] [expr {$sx+0.1}] [expr {$yhi+0.05}]
@@ -248,7 +249,7 @@ proc row {chan yb devs} {
     return $cur
 }
 
-# The channel above a row: one Metal3 track per net, 0.7 um apart, in order of first use; each riser ends on
+# The channel above a row: one Metal3 track per net, 1 um apart, in order of first use; each riser ends on
 # its net's track through a via3 (the tracks themselves are drawn by wire, once the columns are set).
 # Returns the y where the next row may start.
 proc channel {chan} {
@@ -257,7 +258,7 @@ proc channel {chan} {
     foreach e $::esc($chan) { set n [lindex $e 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
     set k 0
     foreach n $nets {
-        set ty [expr {$y0 + 0.35 + 0.7*$k}]
+        set ty [expr {$y0 + 0.35 + 1.0*$k}]
         set ::track($chan,$n) $ty
         set ::pins($chan,$n) {}
         foreach e $::esc($chan) {
@@ -270,7 +271,7 @@ proc channel {chan} {
         incr k
     }
     set ::nets($chan) $nets
-    return [expr {$y0 + 0.35 + 0.7*$k + 0.6}]
+    return [expr {$y0 + 0.35 + 1.0*$k + 0.6}]
 }
 
 # Is x free for a Metal5 column of net n from y0 to y1 that lands on the tracks of the channels chs? Its via
@@ -347,19 +348,28 @@ proc block {name rows ext} {
 
 # ---- the blocks ----
 # Device entries: p|n  w(one finger) l nf  drain gate source bulk;  r  w L segments  a b;  c  w  top bottom.
-# Net names are the schematic's.
+# Net names are the schematic's. Fingers stay within 10 um (12.5 um for the comparator's input pair) so that
+# the rows, and the risers over them, stay short: a single-gate device of the schematic wider than that is
+# drawn as 2 or 4 fingers of the same total W and L (LVS merges them).
 
-# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS second stage about its clamp MKC, bias,
-# output; PMOS bias, tail between dummies, mirror and output; the input pair as ABBA, its dummies at the ends,
-# the B half the A half's mirror; the rppd loads, hysteresis and clamp reference.
+# The comparator, pwmcmp (xschem/pwmcmp.sch). Bottom to top: NMOS bias, second-stage tail and the DA-DB
+# clamp; the second stage and the output in one row, NMOS and PMOS side by side, so that its high-impedance
+# nodes PA and Y (and OUT) stay within one channel, the B side the A side's mirror; PMOS bias and the tail
+# between dummies; the input pair as ABBA, its dummies at the ends, the B half the A half's mirror; the rppd
+# loads, hysteresis and clamp reference.
 set cmp_rows {
     {
         {n 8 1 1 VBN VBN AVSS AVSS}
         {n 8 1 8 T2 VBN AVSS AVSS}
-        {n 16 1.5 1 PA DA T2 AVSS}
-        {n 32 1 1 DA VCL DB AVSS}
-        {n 16 1.5 1 Y DB T2 AVSS m}
+        {n 8 1 4 DA VCL DB AVSS}
         {n 4 1 1 VCL VCL VCS AVSS}
+    } {
+        {n 8 1.5 2 PA DA T2 AVSS}
+        {p 4 1 1 PA PA AVDD AVDD}
+        {p 4 1 1 Y PA AVDD AVDD m}
+        {n 8 1.5 2 Y DB T2 AVSS m}
+        {p 1 0.45 1 Y EN AVDD AVDD}
+        {p 6 0.45 1 OUT Y AVDD AVDD}
         {n 1.5 0.45 1 OUT Y AVSS AVSS}
         {n 2 0.45 1 HS OUT AVSS AVSS}
     } {
@@ -370,10 +380,6 @@ set cmp_rows {
         {p 16 2 1 AVDD AVDD AVDD AVDD}
         {p 16 2 8 TAIL IB AVDD AVDD}
         {p 16 2 1 AVDD AVDD AVDD AVDD m}
-        {p 4 1 1 PA PA AVDD AVDD}
-        {p 4 1 1 Y PA AVDD AVDD m}
-        {p 1 0.45 1 Y EN AVDD AVDD}
-        {p 6 0.45 1 OUT Y AVDD AVDD}
     } {
         {p 12.5 1 1 AVDD AVDD AVDD AVDD}
         {p 12.5 1 8 DA INP TAIL TAIL}
@@ -402,26 +408,26 @@ set ota_rows {
         {n 8 1 2 D1A NLA AVSS AVSS}
         {n 1 1 1 NLA NLA AVSS AVSS}
         {n 12 4 1 NLA VBN AVSS AVSS}
-        {n 20 1 1 NHA OUTP HT AVSS}
+        {n 10 1 2 NHA OUTP HT AVSS}
         {n 8 4 1 VCMFB VCMFB AVSS AVSS}
         {n 8 4 1 VBN VBN AVSS AVSS}
-        {n 16 4 1 HT VBN AVSS AVSS}
-        {n 20 1 1 AVDD VTH HT AVSS}
+        {n 8 4 2 HT VBN AVSS AVSS}
+        {n 10 1 2 AVDD VTH HT AVSS}
         {n 8 4 1 VBPL VBN AVSS AVSS}
         {n 8 4 1 CMB CMB AVSS AVSS m}
-        {n 20 1 1 NHB OUTN HT AVSS m}
+        {n 10 1 2 NHB OUTN HT AVSS m}
         {n 12 4 1 NLB VBN AVSS AVSS m}
         {n 1 1 1 NLB NLB AVSS AVSS m}
         {n 8 1 2 D1B NLB AVSS AVSS m}
         {n 2 0.45 1 OUTN RST INP AVSS m}
     } {
         {n 10 1 4 OUTP D1A AVSS AVSS}
-        {n 16 4 1 AVSS AVSS AVSS AVSS}
-        {n 16 4 1 D1A VBN AVSS AVSS}
-        {n 16 4 1 D1B VCMFB AVSS AVSS}
-        {n 16 4 1 D1B VBN AVSS AVSS m}
-        {n 16 4 1 D1A VCMFB AVSS AVSS m}
-        {n 16 4 1 AVSS AVSS AVSS AVSS m}
+        {n 8 4 2 AVSS AVSS AVSS AVSS}
+        {n 8 4 2 D1A VBN AVSS AVSS}
+        {n 8 4 2 D1B VCMFB AVSS AVSS}
+        {n 8 4 2 D1B VBN AVSS AVSS m}
+        {n 8 4 2 D1A VCMFB AVSS AVSS m}
+        {n 8 4 2 AVSS AVSS AVSS AVSS m}
         {n 10 1 4 OUTN D1B AVSS AVSS m}
     } {
         {p 8 2 4 OUTP IB AVDD AVDD}
@@ -453,10 +459,10 @@ set ota_rows {
         {p 6 2 2 NHA VBPL AVDD AVDD}
         {p 2 1 1 NHA NHA AVDD AVDD}
         {p 8 1 4 D1A NHA AVDD AVDD}
-        {p 20 1 1 NLA OUTP LT AVDD}
+        {p 10 1 2 NLA OUTP LT AVDD}
         {p 8 2 2 LT VBPL AVDD AVDD}
-        {p 20 1 1 AVSS VTL LT AVDD m}
-        {p 20 1 1 NLB OUTN LT AVDD m}
+        {p 10 1 2 AVSS VTL LT AVDD m}
+        {p 10 1 2 NLB OUTN LT AVDD m}
         {p 8 1 4 D1B NHB AVDD AVDD m}
         {p 2 1 1 NHB NHB AVDD AVDD m}
         {p 6 2 2 NHB VBPL AVDD AVDD m}
