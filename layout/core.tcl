@@ -7,10 +7,10 @@
 # of comparator A about the OTA's vertical axis, so that the two legs' wiring is the same to the last via.
 # The core's ports run on Metal4 trunks along the top, where they are labelled; each block reaches them on
 # Metal5.
-# Each block is a stack of device rows, a wiring channel above every row. The wiring is the same for every
+# Each block is a stack of device rows, a wiring channel below every row. The wiring is the same for every
 # device: the kit's generator draws it with its own guard ring (wells and substrate tied inside, the bulk on
-# the ring); below the device its drain and source fingers are strapped on Metal3, its gate runs on Metal3
-# across the top; each terminal rises on Metal4 to a Metal3 track of its net in the channel above. A net in
+# the ring); below the device its drain and source fingers and its gate are strapped on Metal3; each terminal
+# drops on a short Metal4 riser to a Metal3 track of its net in the channel right below. A net in
 # more than one channel drops onto a Metal5 column set at the middle of its pins (clear of other risers and
 # of the capacitors), so that its tracks stay short.
 # Device sizes are the schematic's: the generator's w is one finger's, so w = W/ng with nf = ng.
@@ -87,11 +87,11 @@ proc escape {chan net x y} { lappend ::esc($chan) [list $net $x $y] }
 proc at {d} { return [expr {$::m ? $::xr - $d : $::xl + $d}] }
 
 # A MOS unit: the kit's device with its own guard ring, gate contacts at both ends joined in Metal1 (which keeps
-# the ring 0.4 um off the gate ends, pSD.i1/j1), its fingers strapped below it on Metal3 (drains lowest, then
-# sources), the gate on a Metal3 bar along the top, the ring tied through a via stack at its side.
-# Each finger leaves its Metal1 through via1 at its lower end only: no Metal2 runs along the fingers, which
-# keeps drain-source and drain-gate coupling to the device's own. It spans x .. its right edge, which it
-# returns; yb is the row's base.
+# the ring 0.4 um off the gate ends, pSD.i1/j1). Below the ring, in a 2.6 um strap zone next to the channel,
+# its fingers are strapped on Metal3 (drains lowest, then sources) and its gate, taken from the lower gate bar,
+# runs on a Metal3 bar above them; the ring is tied through a via stack at its side, low down. So every riser
+# is short. Each finger leaves its Metal1 through via1 at its lower end only: no Metal2 runs along the
+# fingers. It spans x .. its right edge, which it returns; yb is the row's base.
 # nets: drain gate source bulk. Even diffusion stripes are drains, odd ones sources.
 proc mosgen {kind w l nf} {
     # the ring stands 0.4 um further off the gate contacts than the generator's minimum (0.22 um), room for via1
@@ -104,15 +104,16 @@ proc mos {chan kind x yb w l nf d g s b} {
     set ro [expr {-$fx0 + 0.08}]                 ;# ring outer half-width
     set ry [expr {-$fy0 + 0.08}]
     set cx [expr {$x + $ro}]
-    set cy [expr {$yb + 2.0 + $ry}]              ;# 2 um strap zone below the ring
+    set cy [expr {$yb + 2.6 + $ry}]
     set sg [expr {$::m ? -1.0 : 1.0}]
     place $c $cx $cy [expr {$::m ? "h" : ""}]
     set dc [expr {$kind eq "sg13_hv_pmos" ? "hvpdiffc" : "hvndiffc"}]
     set stripes [lsort -real -index 0 [rects $c $dc]]
     set ::xl $x; set ::xr [expr {$x + 2*$ro}]
-    # straps: D bar [yb+0.2, yb+0.7], S bar [yb+1.0, yb+1.5], both across the device
+    # straps: D bar [yb+0.2, yb+0.7], S bar [yb+1.0, yb+1.5], G bar [yb+1.8, yb+2.2], across the device
     rect metal3 $::xl [expr {$yb+0.2}] $::xr [expr {$yb+0.7}]
     rect metal3 $::xl [expr {$yb+1.0}] $::xr [expr {$yb+1.5}]
+    rect metal3 $::xl [expr {$yb+1.8}] $::xr [expr {$yb+2.2}]
     set k 0
     foreach st $stripes {
         lassign $st a y0 a2 y1
@@ -124,31 +125,31 @@ proc mos {chan kind x yb w l nf d g s b} {
         rect via2 [expr {$sx-0.1}] [expr {$ybar+0.1}] [expr {$sx+0.1}] [expr {$ybar+0.4}]
         incr k
     }
-    # gate: via1 and via2 on the top gate bar over the first finger, Metal3 bar across the device;
-    # the gate's Metal1 grows up into the room left below the ring, for via1's enclosure
+    # gate: on the lower gate bar over the first finger its Metal1 grows down into the room left above the
+    # ring, for via1's enclosure; a 0.2 um Metal2 line runs down between the fingers' lines to the G bar
     set pcs [lsort -real -index 1 [rects $c polycont]]
-    set top [lindex $pcs end 1]
-    set pc [lindex [lsort -real -index 0 [lmap r $pcs {if {[lindex $r 1] == $top} {set r} else continue}]] 0]
+    set bot [lindex $pcs 0 1]
+    set pc [lindex [lsort -real -index 0 [lmap r $pcs {if {[lindex $r 1] == $bot} {set r} else continue}]] 0]
     lassign $pc a y0 a2 y1
     set gx [expr {$cx + $sg*($a + $a2)/2.0}]
     set gy [expr {$cy + ($y0 + $y1)/2.0}]
-    rect metal1 [expr {$gx-0.2}] [expr {$gy-0.1}] [expr {$gx+0.2}] [expr {$gy+0.35}]
-    set gy [expr {$gy + 0.12}]
+    rect metal1 [expr {$gx-0.2}] [expr {$gy-0.35}] [expr {$gx+0.2}] [expr {$gy+0.1}]
+    set gy [expr {$gy - 0.12}]
     sq via1 $gx $gy 0.2
-    rect metal2 [expr {$gx-0.4}] [expr {$gy-0.1}] [expr {$gx+0.4}] [expr {$gy+0.1}]
-    sq via2 $gx $gy 0.2
-    rect metal3 $::xl [expr {$gy-0.2}] $::xr [expr {$gy+0.2}]
-    # bulk: Metal1 tab off the ring's side, stacked up to Metal4
-    rect metal1 [at -0.85] [expr {$cy-0.25}] [at 0.16] [expr {$cy+0.25}]
-    vstack [at -0.6] $cy 1 4
-    # risers 0.7 um apart: gate, source, drain over the device, bulk beside it
-    vstack [at 0.35] $gy 3 4
+    rect metal2 [expr {$gx-0.1}] [expr {$yb+1.85}] [expr {$gx+0.1}] [expr {$gy+0.15}]
+    rect via2 [expr {$gx-0.1}] [expr {$yb+1.9}] [expr {$gx+0.1}] [expr {$yb+2.1}]
+    # bulk: Metal1 tab off the ring's side near its foot, stacked up to Metal4
+    set by [expr {$yb + 2.6 + 0.5}]
+    rect metal1 [at -0.85] [expr {$by-0.25}] [at 0.16] [expr {$by+0.25}]
+    vstack [at -0.6] $by 1 4
+    # risers 0.7 um apart, down to the channel: gate, source, drain, bulk beside them
+    vstack [at 0.35] [expr {$yb+2.0}] 3 4
     vstack [at 1.05] [expr {$yb+1.25}] 3 4
     vstack [at 1.75] [expr {$yb+0.45}] 3 4
-    escape $chan $g [at 0.35] $gy
+    escape $chan $g [at 0.35] [expr {$yb+2.0}]
     escape $chan $s [at 1.05] [expr {$yb+1.25}]
     escape $chan $d [at 1.75] [expr {$yb+0.45}]
-    escape $chan $b [at -0.6] $cy
+    escape $chan $b [at -0.6] $by
     set ::rowtop($chan) [expr {max($::rowtop($chan), $cy + $ry + 0.7)}]
     return $::xr
 }
@@ -190,27 +191,27 @@ proc res {chan x yb w L n a bnet} {
     return $::xr
 }
 
-# A MIM capacitor: top plate (TopMetal1) and bottom plate (Metal5) both brought out at the top edge.
+# A MIM capacitor: top plate (TopMetal1) and bottom plate (Metal5) both brought out at its lower edge.
 # nets: top plate first, as the schematic's. No Metal5 column may cross it (::keepout).
 proc cap {chan x yb w top bot} {
     set c [gen cap_cmim w $w l $w]
     lassign [fixed_bbox $c] fx0 fy0 fx1 fy1
     set ::xl $x; set ::xr [expr {$x + $fx1 - $fx0}]
-    set cx [expr {$x - $fx0}]; set cy [expr {$yb + 0.5 - $fy0}]
+    set yp [expr {$yb + 4.8}]                    ;# the plate's lower edge
+    set cx [expr {$x - $fx0}]; set cy [expr {$yp - $fy0}]
     place $c $cx $cy
-    set yt [expr {$cy + $fy1}]
-    # bottom plate: Metal5 tab up, via4 to the riser
-    rect metal5 [at 1.0] [expr {$yt-0.5}] [at 1.6] [expr {$yt+1.3}]
-    vstack [at 1.3] [expr {$yt+0.9}] 4 5
-    # top plate: TopMetal1 tab up over the plate's edge onto a Metal5 island
-    rect metal6 [at 3.0] [expr {$yt-3.0}] [at 5.0] [expr {$yt+4.0}]
-    rect metal5 [at 3.0] [expr {$yt+1.5}] [at 5.0] [expr {$yt+4.0}]
-    rect via5 [at 3.4] [expr {$yt+2.8}] [at 4.6] [expr {$yt+3.6}]
-    vstack [at 4.0] [expr {$yt+2.0}] 4 5
-    escape $chan $bot [at 1.3] [expr {$yt+0.9}]
-    escape $chan $top [at 4.0] [expr {$yt+2.0}]
-    set ::rowtop($chan) [expr {max($::rowtop($chan), $yt + 4.0)}]
-    lappend ::keepout [list [expr {$::xl - 1.0}] [expr {$::xr + 1.0}] [expr {$yb - 1.0}] [expr {$yt + 5.0}]]
+    # bottom plate: Metal5 tab down, via4 to the riser
+    rect metal5 [at 1.0] [expr {$yp+0.5}] [at 1.6] [expr {$yp-1.3}]
+    vstack [at 1.3] [expr {$yp-0.9}] 4 5
+    # top plate: TopMetal1 tab down over the plate's edge onto a Metal5 island
+    rect metal6 [at 3.0] [expr {$yp+3.0}] [at 5.0] [expr {$yp-4.0}]
+    rect metal5 [at 3.0] [expr {$yp-1.5}] [at 5.0] [expr {$yp-4.0}]
+    rect via5 [at 3.4] [expr {$yp-2.8}] [at 4.6] [expr {$yp-3.6}]
+    vstack [at 4.0] [expr {$yp-2.0}] 4 5
+    escape $chan $bot [at 1.3] [expr {$yp-0.9}]
+    escape $chan $top [at 4.0] [expr {$yp-2.0}]
+    set ::rowtop($chan) [expr {max($::rowtop($chan), $cy + $fy1 + 0.6)}]
+    lappend ::keepout [list [expr {$::xl - 1.0}] [expr {$::xr + 1.0}] [expr {$yb}] [expr {$cy + $fy1 + 1.0}]]
     return $::xr
 }
 
@@ -249,29 +250,34 @@ proc row {chan yb devs} {
     return $cur
 }
 
-# The channel above a row: one Metal3 track per net, 1 um apart, in order of first use; each riser ends on
-# its net's track through a via3 (the tracks themselves are drawn by wire, once the columns are set).
-# Returns the y where the next row may start.
-proc channel {chan} {
-    set y0 [expr {$::rowtop($chan) + 0.8}]
+# The channel below a row: one Metal3 track per net, 1 um apart, from y0, in order of first use; each riser
+# ends on its net's track through a via3 (the tracks themselves are drawn by wire, once the columns are set).
+proc nets_of {devs} {
+    set nets {}
+    foreach d $devs {
+        set idx [switch [lindex $d 0] { p - n {list 4 5 6 7} r {list 4 5} c {list 2 3} default {list} }]
+        foreach k $idx { set n [lindex $d $k]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    }
+    return $nets
+}
+proc channel {chan y0} {
     set nets {}
     foreach e $::esc($chan) { set n [lindex $e 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
     set k 0
     foreach n $nets {
-        set ty [expr {$y0 + 0.35 + 1.0*$k}]
+        set ty [expr {$y0 + 0.5 + 1.0*$k}]
         set ::track($chan,$n) $ty
         set ::pins($chan,$n) {}
         foreach e $::esc($chan) {
             lassign $e nn x y
             if {$nn ne $n} continue
             lappend ::pins($chan,$n) $x
-            rect metal4 [expr {$x-0.15}] $y [expr {$x+0.15}] [expr {$ty+0.15}]
+            rect metal4 [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] $y
             sq via3 $x $ty 0.3
         }
         incr k
     }
     set ::nets($chan) $nets
-    return [expr {$y0 + 0.35 + 1.0*$k + 0.6}]
 }
 
 # Is x free for a Metal5 column of net n from y0 to y1 that lands on the tracks of the channels chs? Its via
@@ -333,16 +339,18 @@ proc wire {chans ext top} {
 # A block drawn in the current cell from its rows (bottom first), its origin at its lower left.
 # Returns {ports top right}: ports as {net x}, the top of its columns and its right end.
 proc block {name rows ext} {
-    set yb 0.0; set chans {}; set r 0; set xe 0.0
+    set y 0.0; set chans {}; set r 0; set xe 0.0
     set ::keepout {}
     foreach devs $rows {
         set ch $name.$r
+        set yb [expr {$y + 0.5 + 1.0*[llength [nets_of $devs]] + 0.3}]
         set xe [expr {max($xe, [row $ch $yb $devs])}]
-        set yb [channel $ch]
+        channel $ch $y
+        set y [expr {$::rowtop($ch) + 0.8}]
         lappend chans $ch
         incr r
     }
-    set top [expr {$yb + 1.0}]
+    set top [expr {$y + 1.0}]
     return [list [wire $chans $ext $top] $top $xe]
 }
 
