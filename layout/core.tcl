@@ -260,9 +260,16 @@ proc nets_of {devs} {
     }
     return $nets
 }
+# The high-impedance and signal nets take the tracks nearest the row, the first of ::near nearest: their
+# risers are then the shortest and no other riser crosses their tracks.
+set ::near {Y PA DA DB OUT D1A D1B OUTP OUTN INP INN ZA ZB TAIL T2}
 proc channel {chan y0} {
     set nets {}
     foreach e $::esc($chan) { set n [lindex $e 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    foreach n [lreverse $::near] {
+        set i [lsearch -exact $nets $n]
+        if {$i >= 0} { set nets [concat [lreplace $nets $i $i] [list $n]] }
+    }
     set k 0
     foreach n $nets {
         set ty [expr {$y0 + 0.5 + 1.0*$k}]
