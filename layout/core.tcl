@@ -86,16 +86,19 @@ proc escape {chan net x y} { lappend ::esc($chan) [list $net $x $y] }
 # x positions are offsets from its left edge xl (or, mirrored, from its right edge xr): at {d} gives the x.
 proc at {d} { return [expr {$::m ? $::xr - $d : $::xl + $d}] }
 
-# A MOS unit: the kit's device with its own guard ring, gate contacts at both ends joined in Metal1 (which keeps
-# the ring 0.4 um off the gate ends, pSD.i1/j1). Below the ring, in a 2.6 um strap zone next to the channel,
+# A MOS unit: the kit's device with its own guard ring, its gates contacted at their foot and joined in Metal1,
+# the ring held 0.62 um off the gates' ends (pSD.i1/j1 ask 0.4). Below the ring, in a 2.6 um strap zone next to the channel,
 # its fingers are strapped on Metal3 (drains lowest, then sources) and its gate, taken from the lower gate bar,
 # runs on a Metal3 bar above them; the ring is tied through a via stack at its side, low down. So every riser
 # is short. Each finger leaves its Metal1 through via1 at its lower end only: no Metal2 runs along the
 # fingers. It spans x .. its right edge, which it returns; yb is the row's base.
-# nets: drain gate source bulk. Even diffusion stripes are drains, odd ones sources.
+# nets: drain gate source bulk. With an even number of fingers the drains are the inner stripes (the drain,
+# mostly the high-impedance side, then has the smaller junction and no stripe beside the ring); with an odd
+# number, every other stripe from the left.
 proc mosgen {kind w l nf} {
-    # the ring stands 0.4 um further off the gate contacts than the generator's minimum (0.22 um), room for via1
-    return [gen $kind w $w l $l nf $nf guard 1 set_y_to_guard 0.62 topc 1 botc 1 conn_gates 1 full_metal 1 \
+    # the ring stands 0.4 um further off the gates than the generator's minimum (0.22 um): room for via1 below
+    # the gate contacts, and no contact at the top (less gate wiring)
+    return [gen $kind w $w l $l nf $nf guard 1 set_y_to_guard 0.62 topc 0 botc 1 conn_gates 1 full_metal 1 \
                 viasrc 0 viadrn 0 viagate 0]
 }
 proc mos {chan kind x yb w l nf d g s b} {
@@ -120,7 +123,8 @@ proc mos {chan kind x yb w l nf d g s b} {
         set sx [expr {$cx + $sg*($a + $a2)/2.0}]
         set ylo [expr {$cy + $y0}]; set yhi [expr {min($cy + $y1 - 0.3, $ylo + 0.65)}]
         rect via1 [expr {$sx-0.1}] [expr {$ylo+0.05}] [expr {$sx+0.1}] $yhi
-        set ybar [expr {$k % 2 == 0 ? $yb + 0.2 : $yb + 1.0}]
+        set isd [expr {$nf % 2 == 0 ? $k % 2 == 1 : $k % 2 == 0}]
+        set ybar [expr {$isd ? $yb + 0.2 : $yb + 1.0}]
         rect metal2 [expr {$sx-0.1}] [expr {$ybar+0.05}] [expr {$sx+0.1}] [expr {$yhi+0.05}]
         rect via2 [expr {$sx-0.1}] [expr {$ybar+0.1}] [expr {$sx+0.1}] [expr {$ybar+0.4}]
         incr k
