@@ -303,46 +303,70 @@ proc freex {x n chs y0 y1} {
 }
 
 # The block's wiring. A net in one channel only is a track between its risers. A net in several channels,
-# or one of the block's ports (ext: net -> its top end is wanted), gets a Metal5 column at the middle of its
-# risers, stepped sideways to the nearest free place; its tracks run to the column and drop onto it through
-# via3 and via4. Ports' columns run up to the block's top (top), where wire leaves them; returns {net x}.
+# or one of the block's ports (ext: its top end is wanted), gets a Metal5 column at the middle of its risers,
+# stepped sideways to the nearest free place; its tracks run to the column and drop onto it through via3 and
+# via4. The two nets of a pair (::pairs) get columns that are mirror images about x = 0. Ports' columns run
+# up to the block's top (top), where the core's trunks take them; returns {net x}.
+set ::pairs {D1A D1B OUTP OUTN INP INN NHA NHB NLA NLB ZA ZB}
+proc track {ch n x0 x1} {
+    set ty $::track($ch,$n)
+    rect metal3 [expr {$x0-0.15}] [expr {$ty-0.15}] [expr {max($x1+0.15, $x0+0.45)}] [expr {$ty+0.15}]
+}
+proc drop {n xc} {
+    lassign $::need($n) chs y0 y1
+    lappend ::cols [list $xc $y0 $y1]
+    foreach ch $chs {
+        set p [concat $::pins($ch,$n) $xc]
+        track $ch $n [tcl::mathfunc::min {*}$p] [tcl::mathfunc::max {*}$p]
+        vstack $xc $::track($ch,$n) 3 5
+    }
+    rect metal5 [expr {$xc-0.2}] [expr {$y0-0.2}] [expr {$xc+0.2}] [expr {$y1+0.2}]
+}
 proc wire {chans ext top} {
     set ::cols {}
+    array unset ::need
     set count [dict create]
     foreach ch $chans { foreach n $::nets($ch) { dict lappend count $n $ch } }
-    set ports {}
     dict for {n chs} $count {
         set xs {}
         foreach ch $chs { lappend xs {*}$::pins($ch,$n) }
         if {[llength $chs] < 2 && [lsearch $ext $n] < 0} {
-            set ch [lindex $chs 0]; set ty $::track($ch,$n)
-            rect metal3 [expr {[tcl::mathfunc::min {*}$xs]-0.15}] [expr {$ty-0.15}] [expr {max([tcl::mathfunc::max {*}$xs]+0.15, [tcl::mathfunc::min {*}$xs]+0.45)}] [expr {$ty+0.15}]
+            track [lindex $chs 0] $n [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
             continue
         }
         set ys [lmap ch $chs {set ::track($ch,$n)}]
-        set y0 [tcl::mathfunc::min {*}$ys]
         set y1 [expr {[lsearch $ext $n] >= 0 ? $top : [tcl::mathfunc::max {*}$ys]}]
         set xs [lsort -real $xs]
-        set xm [lindex $xs [expr {[llength $xs] / 2}]]
+        set ::need($n) [list $chs [tcl::mathfunc::min {*}$ys] $y1 [lindex $xs [expr {[llength $xs] / 2}]]]
+    }
+    set ports {}
+    # pairs first, then the rest in order of first use
+    set order {}
+    foreach {a b} $::pairs { if {[info exists ::need($a)] && [info exists ::need($b)]} { lappend order [list $a $b] } }
+    foreach n [dict keys $count] {
+        if {[info exists ::need($n)] && [lsearch -exact [concat {*}$order] $n] < 0} { lappend order [list $n] }
+    }
+    foreach grp $order {
+        lassign $grp a b
+        lassign $::need($a) chs y0 y1 xm
+        if {$b ne ""} { lassign $::need($b) chsb y0b y1b }
         set xc ""
-        for {set k 0} {$k < 4000} {incr k} {
-            # outward first, so that a pair's two columns are mirror images about x = 0
+        for {set k 0} {$k < 4000 && $xc eq ""} {incr k} {
+            # outward first
             set sd [expr {$xm < 0 ? -1.0 : 1.0}]
             foreach x [list [expr {$xm + $sd*0.1*$k}] [expr {$xm - $sd*0.1*$k}]] {
-                if {$xc eq "" && [freex $x $n $chs $y0 $y1]} { set xc $x }
+                if {$xc ne "" || ![freex $x $a $chs $y0 $y1]} continue
+                if {$b ne "" && (abs($x) < 0.45 || ![freex [expr {-$x}] $b $chsb $y0b $y1b])} continue
+                set xc $x
             }
-            if {$xc ne ""} break
         }
-        if {$xc eq ""} { error "no room for the column of $n" }
-        lappend ::cols [list $xc $y0 $y1]
-        foreach ch $chs {
-            set ty $::track($ch,$n)
-            set p [concat $::pins($ch,$n) $xc]
-            rect metal3 [expr {[tcl::mathfunc::min {*}$p]-0.15}] [expr {$ty-0.15}] [expr {[tcl::mathfunc::max {*}$p]+0.15}] [expr {$ty+0.15}]
-            vstack $xc $ty 3 5
+        if {$xc eq ""} { error "no room for the column of $a" }
+        drop $a $xc
+        if {[lsearch $ext $a] >= 0} { lappend ports $a $xc }
+        if {$b ne ""} {
+            drop $b [expr {-$xc}]
+            if {[lsearch $ext $b] >= 0} { lappend ports $b [expr {-$xc}] }
         }
-        rect metal5 [expr {$xc-0.2}] [expr {$y0-0.2}] [expr {$xc+0.2}] [expr {$y1+0.2}]
-        if {[lsearch $ext $n] >= 0} { lappend ports $n $xc }
     }
     return $ports
 }
