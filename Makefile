@@ -25,7 +25,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/core.mag
 
-build/layout/core.mag: layout/core.tcl
+build/layout/core.mag: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q 'core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }

@@ -39,7 +39,10 @@ Leaf cells are xschem schematics in `xschem/` (bias, carrier, ota, tnet, pwmcmp,
 lvlup, lvldn, decap), each device's size with its reason beside it. The levels above are hand-written SPICE
 in `spice/` (`core` = ota + two pwmcmp, `bridge`, `analog`, `atimbre` = `analog` + the sequencer through
 ngspice's d_cosim). The sequencer is `rtl/wakeseq.sv`. Benches are plain ngspice decks in `benches/`;
-measurements that ngspice cannot make are the Python package `atimbre/`, tested in `tests/`.
+measurements that ngspice cannot make are the Python package `atimbre/`, tested in `tests/`. `core` is drawn
+in Magic by `layout/core.tcl` (`make layout`, picture `doc/core-layout.png` by `make plot`), signed off by
+`signoff/core.toml` (DRC, LVS, extraction and the OTA's phase margin on the extracted core;
+`doc/notes/core-layout.md`).
 
 **Port requirement:** the inputs INP and INN sit at a common mode of 0.9 V +- 0.1 V (the OTA's input range with
 the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold).
@@ -111,8 +114,9 @@ copy of the specification's lock) with the benches, cells and faults of `signoff
 line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR; only SIGNOFF PASS is signed off. OPEN means that all
 that failed stands in `signoff/pending`.
 
-Also used: ngspice (45), xschem, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit
-under $PDK_ROOT (default /opt/pdk).
+Also used: ngspice (45), xschem, Icarus Verilog, Magic, Python 3 with NumPy, pytest and KLayout's Python
+module (`klayout`, for the GDS's EXTBlock and the layout picture), and the IHP SG13G2 kit under $PDK_ROOT
+(default /opt/pdk).
 
 ## Documents
 
