@@ -113,10 +113,9 @@ proc mos {chan kind x yb w l nf d g s b} {
     set dc [expr {$kind eq "sg13_hv_pmos" ? "hvpdiffc" : "hvndiffc"}]
     set stripes [lsort -real -index 0 [rects $c $dc]]
     set ::xl $x; set ::xr [expr {$x + 2*$ro}]
-    # straps: D bar [yb+0.2, yb+0.7], S bar [yb+1.0, yb+1.5], G bar [yb+1.8, yb+2.2], across the device
-    rect metal3 $::xl [expr {$yb+0.2}] $::xr [expr {$yb+0.7}]
-    rect metal3 $::xl [expr {$yb+1.0}] $::xr [expr {$yb+1.5}]
-    rect metal3 $::xl [expr {$yb+1.8}] $::xr [expr {$yb+2.2}]
+    # straps: D bar [yb+0.2, yb+0.7], S bar [yb+1.0, yb+1.5], G bar [yb+1.8, yb+2.2], each only as long as
+    # its fingers and its riser need
+    set dx [list [at 1.75]]; set sxs {}
     set k 0
     foreach st $stripes {
         lassign $st a y0 a2 y1
@@ -127,8 +126,12 @@ proc mos {chan kind x yb w l nf d g s b} {
         set ybar [expr {$isd ? $yb + 0.2 : $yb + 1.0}]
         rect metal2 [expr {$sx-0.1}] [expr {$ybar+0.05}] [expr {$sx+0.1}] [expr {$yhi+0.05}]
         rect via2 [expr {$sx-0.1}] [expr {$ybar+0.1}] [expr {$sx+0.1}] [expr {$ybar+0.4}]
+        if {$isd} { lappend dx $sx } else { lappend sxs $sx }
         incr k
     }
+    lappend sxs [at 1.05]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$dx]-0.25}] [expr {$yb+0.2}] [expr {[tcl::mathfunc::max {*}$dx]+0.25}] [expr {$yb+0.7}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$sxs]-0.25}] [expr {$yb+1.0}] [expr {[tcl::mathfunc::max {*}$sxs]+0.25}] [expr {$yb+1.5}]
     # gate: on the lower gate bar over the first finger its Metal1 grows down into the room left above the
     # ring, for via1's enclosure; a 0.2 um Metal2 line runs down between the fingers' lines to the G bar
     set pcs [lsort -real -index 1 [rects $c polycont]]
@@ -142,6 +145,7 @@ proc mos {chan kind x yb w l nf d g s b} {
     sq via1 $gx $gy 0.2
     rect metal2 [expr {$gx-0.1}] [expr {$yb+1.85}] [expr {$gx+0.1}] [expr {$gy+0.15}]
     rect via2 [expr {$gx-0.1}] [expr {$yb+1.9}] [expr {$gx+0.1}] [expr {$yb+2.1}]
+    rect metal3 [expr {min($gx, [at 0.35])-0.25}] [expr {$yb+1.8}] [expr {max($gx, [at 0.35])+0.25}] [expr {$yb+2.2}]
     # bulk: Metal1 tab off the ring's side near its foot, stacked up to Metal4
     set by [expr {$yb + 2.6 + 0.5}]
     rect metal1 [at -0.85] [expr {$by-0.25}] [at 0.16] [expr {$by+0.25}]
