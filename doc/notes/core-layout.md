@@ -4,18 +4,19 @@
 (`make layout`: build/layout/core.mag with its cells, and build/layout/core.gds, which signoff judges). The
 devices come from the kit's Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim); every placement
 and every wire is drawn by the script. Picture: doc/core-layout.png (`make plot`). Configuration:
-signoff/core.toml. Figures below are from commit 521b986 unless said otherwise.
+signoff/core.toml. Figures below are from commit 09ba75f unless said otherwise.
 
 ## Floorplan and why
 
 - The OTA in the middle, about the core's vertical axis; comparator A to its left and comparator B to its
   right, 20 um clear of it. The comparator is drawn once as a cell (`cmp`) and placed twice, B flipped, so
-  the two legs are mirror images to the last via: their extracted nets are equal to the 0.1 fF (DA 49.5,
-  DB 50.3, Y 14.1, TAIL 121.5 fF in both), and PWMA/PWMB, IB_CMPA/IB_CMPB carry the same wire (28.2/28.3,
-  83.2/83.2 fF). Their A-B delay and offset mismatch get nothing systematic from the drawing.
+  the two legs are mirror images to the last via: their extracted nets are equal to the 0.1 fF (DA 46.6,
+  DB 46.7, Y 12.5, TAIL 111.5 fF in both), and PWMA/PWMB, IB_CMPA/IB_CMPB carry the same wire (27.5/27.6,
+  77.8/77.9 fF). Their A-B delay and offset mismatch get nothing systematic from the drawing.
 - Each block is a stack of device rows with a wiring channel below each row. Every device has its own guard
   ring (wells and substrate tied inside; the bulk tied through a stack at the ring's foot). Below the ring its
-  drain and source fingers and its gate are strapped on Metal3; each terminal drops on a short Metal4 riser
+  drain and source fingers and its gate are strapped on Metal3, each strap only as long as its fingers and
+  riser need; each terminal drops on a short Metal4 riser
   to a Metal3 track of its net in the channel. A net in several channels drops onto a Metal5 column set at the
   middle of its risers; the OTA's paired nets (D1A/D1B, OUTP/OUTN, INP/INN, NHA/NHB, NLA/NLB, ZA/ZB) get
   columns that are mirror images about the axis. The high-impedance and signal nets (Y, PA, DA, DB, OUT, D1A,
@@ -41,29 +42,29 @@ signoff/core.toml. Figures below are from commit 521b986 unless said otherwise.
 ## Area and wiring
 
 - core.area_um2 = 1.1496e+05 (412 x 279 um).
-- core.wiring_fF = 2795 fF, of which most sits on AVSS and AVDD. Each net's total wiring capacitance (to the
+- core.wiring_fF = 2669 fF, most of it on AVSS and AVDD. Each net's total wiring capacitance (to the
   substrate and to every other net), against the wire loads the schematics carried before (deleted now):
 
 | net | drawn, fF | was estimated, fF |
 |---|---|---|
-| OUTP / OUTN | 138.1 / 146.3 | 20 / 20 |
-| INP / INN | 89.6 / 80.3 | 10 / 10 |
-| ota D1A / D1B | 64.5 / 67.5 | 5 / 5 |
-| ota TAIL | 107.1 | 10 |
-| TRI | 147.7 | - |
-| cmp DA / DB (each comparator) | 49.5 / 50.3 | 15 / 15 |
-| cmp TAIL | 121.5 | 20 |
-| cmp Y / PA / T2 | 14.1 / 11.8 / 25.8 | 5 / 3 / 3 |
-| PWMA / PWMB | 28.2 / 28.3 | 10 |
+| OUTP / OUTN | 131.0 / 139.1 | 20 / 20 |
+| INP / INN | 85.9 / 76.5 | 10 / 10 |
+| ota D1A / D1B | 56.8 / 58.9 | 5 / 5 |
+| ota TAIL | 96.0 | 10 |
+| TRI | 139.1 | - |
+| cmp DA / DB (each comparator) | 46.6 / 46.7 | 15 / 15 |
+| cmp TAIL | 111.5 | 20 |
+| cmp Y / PA / T2 | 12.5 / 10.1 / 23.0 | 5 / 3 / 3 |
+| PWMA / PWMB | 27.5 / 27.6 | 10 |
 
 ## Sign-off as printed
 
-`signoff run signoff/core.toml` at commit 521b986:
+`signoff run signoff/core.toml` at commit 09ba75f:
 
     PASS  pex          1 of 1 items passed, 3 s
     PASS  lvs          1 of 1 items passed, 3 s
-    PASS  drc          1 of 1 items passed, 6 s
-    PASS  spec         2 of 2 items passed, 50 s
+    PASS  drc          1 of 1 items passed, 7 s
+    PASS  spec         2 of 2 items passed, 49 s
     PASS  faults       1 of 1 items passed, 7 s
     figures: core.area_um2=1.1496e+05
     SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals
@@ -75,14 +76,14 @@ The fault (tests/faults/core_quad_drain_swap.patch: one INN unit of the quad dra
 ## The OTA, extracted against schematic
 
 Bench ota_core (benches/ota_core.sp: the `ota` bench's three AC runs without its clamp figures, which probe
-devices by name). Extracted: `signoff sim signoff/core.toml ota_core --corner C` at commit 521b986; schematic:
+devices by name). Extracted: `signoff sim signoff/core.toml ota_core --corner C` at commit 09ba75f; schematic:
 the same with `--schematic` at commit 5b7b6f3 (the schematics have not changed since).
 
 | corner | pm_deg ext / sch | ugf_mhz ext / sch | cm_pm_deg ext / sch | a0_db ext / sch |
 |---|---|---|---|---|
-| tt | 87.23 / 87.68 | 12.78 / 12.91 | 73.52 / 75.01 | 80.97 / 81.00 |
-| ss_cold | 92.02 / 91.81 | 12.93 / 12.97 | 75.63 / 77.67 | 80.84 / 80.92 |
-| ff_hot | 82.58 / 82.87 | 12.49 / 12.62 | 71.23 / 73.11 | 80.32 / 80.41 |
+| tt | 87.39 / 87.68 | 12.79 / 12.91 | 73.64 / 75.01 | 80.97 / 81.00 |
+| ss_cold | 92.18 / 91.81 | 12.94 / 12.97 | 75.74 / 77.67 | 80.85 / 80.92 |
+| ff_hot | 82.74 / 82.87 | 12.51 / 12.62 | 71.36 / 73.11 | 80.32 / 80.41 |
 
 The row ota_pm_drawn (min 55) holds with 27 deg to spare. At tt the extracted operating point is found only by
 ngspice's transient fallback (gmin and source stepping fail at a singular PSP node of MLR); with the bench's
@@ -93,26 +94,29 @@ against 537 uA with the comparators resolved. The AC figures agree within 0.5 de
 ## The comparator's delay with its drawn wiring
 
 The comparator's Y node (second-stage output into the output inverter) slews at about 20 uA: each fF on it
-costs about 0.18 ns. Drawn, it carries 14.1 fF of wire against the 5 fF estimated. The `pwmcmp` bench of
+costs about 0.18 ns. Drawn, it carries 12.5 fF of wire against the 5 fF estimated. The `pwmcmp` bench of
 signoff/atimbre.toml run on the comparator cell alone, extracted by Magic from layout/core.tcl at commit
-521b986 (debug decks, not signoff), against the schematic:
+09ba75f (debug decks, not signoff; the cell's capacitors to the resistors' floating body pieces left out),
+against the schematic:
 
 | corner, AVDD | delay_ns drawn / schematic | delay_span_ns | hyst_mv |
 |---|---|---|---|
-| tt, 2.7 V | 17.65 / 14.64 | 0.16 | 6.94 |
-| tt, 3.6 V | 16.67 / 13.75 | 0.15 | 6.79 |
-| ss_cold, 2.7 V | 15.68 / 13.08 | 0.18 | 6.39 |
-| ss_cold, 3.6 V | 14.81 / 12.27 | 0.12 | 6.41 |
-| ff_hot, 2.7 V | 20.45 / 16.88 | 0.19 | 7.53 |
-| ff_hot, 3.6 V | 19.34 / 15.87 | 0.25 | 7.08 |
+| tt, 2.7 V | 17.39 / 14.64 | 0.16 | 6.93 |
+| tt, 3.6 V | 16.40 / 13.75 | 0.14 | 6.78 |
+| ss_cold, 2.7 V | 15.47 / 13.08 | 0.18 | 6.38 |
+| ss_cold, 3.6 V | 14.58 / 12.27 | 0.12 | 6.40 |
+| ff_hot, 2.7 V | 20.13 / 16.88 | 0.18 | 7.52 |
+| ff_hot, 3.6 V | 19.02 / 15.87 | 0.24 | 7.07 |
 
-At ff_hot, 2.7 V the drawn comparator misses pwmcmp_delay (max 20 ns) by 0.45 ns. Cause: the Y node's wiring
+At ff_hot, 2.7 V the drawn comparator misses pwmcmp_delay (max 20 ns) by 0.13 ns; every decision stays right
+(wrong_levels 0) and the span and hysteresis rows hold. Cause: the Y node's wiring
 and the device overhead of five separately ringed devices on it (M2B, MP2B, MENY, MOP, MON, 2-5 fF each).
 What was tried, in layout (Y from the first cut's 42.7 fF): fingers within 10 um (34.4), the second stage and
 the output in one row, so that Y stays in one channel (27.6), via1 only at each finger's foot (26.0), the
 channels below the rows with the straps next to them (21.5), Y on the track nearest the row (16.7), no gate
-contact at the top and inner drains (14.1). A 2 um track pitch and a larger gap between channel and row made
-it worse. Open: a hand-drawn output stage (the five devices in one ring, Y in Metal1), or
+contact at the top and inner drains (14.1), straps only as long as needed (12.5). A 2 um track pitch and a
+larger gap between channel and row made it worse; devices 2.2 um apart instead of 3 broke NW.f1 and shorted a
+bulk tab. Open: a hand-drawn output stage (the five devices in one ring, Y in Metal1), or
 more current or a smaller inverter in the comparator's second stage.
 
 ## Failures met on the way, and their fixes
