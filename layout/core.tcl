@@ -13,7 +13,8 @@
 # drops on a short Metal4 riser to a Metal3 track of its net in the channel right below. A net in
 # more than one channel drops onto a Metal5 column set at the middle of its pins (clear of other risers and
 # of the capacitors), so that its tracks stay short.
-# Device sizes are the schematic's: the generator's w is one finger's, so w = W/ng with nf = ng.
+# Device sizes are the schematic's: the generator's w is one finger's, so w = W/nf, nf being ng or, where one
+# finger would be over 10 um wide, more (see the device tables).
 
 set out build/layout
 file mkdir $out
