@@ -1,86 +1,20 @@
 Atimbre ota bench: core (OTA + both comparators) with the T network, loop gain by double injection
-* DC: OUTP/OUTN close to FBA/FBB through bench inductors, each in series with AVDD/8, so that FBA/FBB sit at
-* PVDD/2 as the bridge's outputs do while VOP/VON sit at VCMO = 3/8 AVDD (the bridge path at DC); FBA/FBB are
-* AC-grounded, so at AC only the T network closes the loop. The differential loop is broken at the OTA output,
+* The core as signoff supplies it (the drawn core's extraction, or spice/core.spice with --schematic) in the
+* circuit of benches/ota_fixture.spice: DC closed through the bridge's stand-in, the T network at AC.
+* The differential loop is broken at the OTA output,
 * between the core's OUTP/OUTN (driver side, comparators kept) and the T network (load side), with a series
 * voltage probe and a shunt current probe (Middlebrook): 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) = v_load(run V) + i_load(run I).
 * The CMFB loop closes inside the ota cell at its output node, which the output port cannot open: its gain
 * is taken from the closed-loop response at its reference pin VCM, T = H/(1-H), H = vocm/vcm (unity sense).
-* Then the output clamps: with a DC input that puts VOP at VTH and VON at VTL (and the reverse), the current
-* each clamp mirror gives into the OTA's stage-1 outputs, clamp_leak_na (the largest of the four). Those inputs
-* are reached by DC sweeps from zero, each point starting from the last: an operating point taken from scratch
-* there can fail to converge and fall back to a transient one, which with the bench's 1 kH and 1 F never settles
-* (it did at ss, 85 C, 3.6 V), and a sweep that fails voids the run instead.
+* The output clamps' currents are the clamp bench's (benches/clamp.sp).
 .include ../build/netlist/ota.spice
 .include ../build/netlist/pwmcmp.spice
 .include ../build/netlist/tnet.spice
 .include ../spice/core.spice
 .param vdd=3.3 dvdd=1.2
-
-* supply and ground through 1 nH + 50 mohm of package each
-Vsup avdd_b 0 {vdd}
-Lpkd avdd_b avdd_l 1n
-Rpkd avdd_l AVDD 50m
-Lpks 0 avss_l 1n
-Rpks avss_l AVSS 50m
-
-* VCM (the T networks' Rx return) as the bias cell makes it: an AVDD/2 divider (100 k Thevenin) decoupled by 20 pF
-Rvc1 AVDD VCM 200k
-Rvc2 VCM AVSS 200k
-Cvc VCM AVSS 20p
-* the carrier's ladder: VTH = AVDD/2, VCMO = 3/8 AVDD, VTL = AVDD/4 (4:1:1:2, 25 k units as the carrier's order);
-* the OTA's CMFB reference pin takes VCMO through its own series source for the CMFB loop-gain run
-Rl1 AVDD VTH 100k
-Rl2 VTH VCMOL 25k
-Rl3 VCMOL VTL 25k
-Rl4 VTL AVSS 50k
-Cl VCMOL AVSS 2p
-Vcmac VCMO VCMOL dc 0 ac 0
-* triangle held at its midpoint VCMO through 1 k
-Etri tri_s 0 VCMOL 0 1
-Rtri tri_s TRI 1k
-* bias: 5 uA sinks with 20 Mohm output resistance, as the bias cell's NMOS mirror outputs
-Ib1 IBO 0 5u
-Rb1 IBO 0 20Meg
-Ib2 IBA 0 5u
-Rb2 IBA 0 20Meg
-Ib3 IBB 0 5u
-Rb3 IBB 0 20Meg
-* control lines from the level shifters through 2 k: RST low (released), EN high
-Vrst rst_s 0 0
-Rrst rst_s RST 2k
-Ven en_s 0 {vdd}
-Ren en_s EN 2k
-* audio inputs at 0.9 V CM through 1 k; the differential input Vdi (INP - INN = 2 Vdi), swept for the clamp figures
-Vcmi cmi 0 0.9
-Vdi inp_s cmi 0
-Edi inn_s cmi inp_s cmi -1
-Rinp inp_s INP 1k
-Rinn inn_s INN 1k
-
-* the block and its network
+.include ota_fixture.spice
+* the block
 xcore SUMP SUMN OPD OND TRI PWMA PWMB VCMO VTH VTL IBO IBA IBB RST EN AVDD AVSS core
-xtnet INP INN SUMP SUMN OPL ONL FBA FBB VCM AVSS tnet
-* loop-break probes: Vp* in series (load side +), Ip* into the driver side
-Vpp OPL OPD dc 0 ac 0
-Vpn ONL OND dc 0 ac 0
-Ipp 0 OPD dc 0 ac 0
-Ipn 0 OND dc 0 ac 0
-* DC path standing for the bridge: OUTA follows VOP, OUTB follows VON, each lifted by AVDD/8 so that FBA/FBB
-* sit at AVDD/2 as the bridge's outputs do at idle (VOP at VCMO = 3/8 AVDD); AC-grounded
-Lfa OPL fa1 1k
-Efa FBA fa1 AVDD AVSS 0.125
-Cfa FBA 0 1
-Lfb ONL fb1 1k
-Efb FBB fb1 AVDD AVSS 0.125
-Cfb FBB 0 1
-* each comparator loaded by its leg driver's input: an hv inverter and 10 fF of wire
-xdap PWMAB PWMA AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xdan PWMAB PWMA AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Cwa PWMA AVSS 10f
-xdbp PWMBB PWMB AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xdbn PWMBB PWMB AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Cwb PWMB AVSS 10f
 
 .control
 set num_threads=1
@@ -94,16 +28,6 @@ echo "vod_mv = $&vod_mv"
 echo "vsum = $&vsum"
 echo "vcm_ref = $&v(vcm)"
 echo "idd_ua = $&iota_ua"
-* the DC inputs for the clamp figures below: Vdi = AVDD/16 puts VOP at VTH (closed-loop gain 2), AVDD/8 is twice
-* full scale; each sweep runs in 50 steps from 0
-let vdi_fs = v(avdd_b)/16
-let vdi_st = vdi_fs/50
-let vdi_ov = v(avdd_b)/8
-let vdi_sto = vdi_ov/50
-set vdi_fs = "$&vdi_fs"
-set vdi_st = "$&vdi_st"
-set vdi_ov = "$&vdi_ov"
-set vdi_sto = "$&vdi_sto"
 * run 1: differential voltage injection
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
@@ -155,38 +79,5 @@ meas ac gbw_hz when adb=0
 let gbw_mhz = gbw_hz/1e6
 echo "a0_db = $&a0_db"
 echo "gbw_mhz = $&gbw_mhz"
-* the output clamps at the triangle's peak and valley: VOP at VTH and VON at VTL (the closed-loop gain being 2,
-* 0.9 V +- AVDD/16 at the inputs), then the reverse; the current each clamp mirror gives into D1A/D1B at each.
-* Each op makes a plot of its own, so what is needed later is kept in control variables.
-save all @n.xcore.xota.xmhma.nsg13_hv_pmos[ids] @n.xcore.xota.xmlma.nsg13_hv_nmos[ids] @n.xcore.xota.xmhmb.nsg13_hv_pmos[ids] @n.xcore.xota.xmlmb.nsg13_hv_nmos[ids]
-dc vdi 0 $vdi_fs $vdi_st
-let e = length(v(opd)) - 1
-let vop_hi = 1000*(v(opd)[e] - v(vth)[e])
-let von_lo = 1000*(v(ond)[e] - v(vtl)[e])
-let ck1 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids][e])
-let ck2 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids][e])
-let cka = 1e9*(ck1 + ck2 + abs(ck1 - ck2))/2
-echo "vop_at_vth_mv = $&vop_hi"
-echo "von_at_vtl_mv = $&von_lo"
-set cka = "$&cka"
-dc vdi 0 -$vdi_fs -$vdi_st
-let e = length(v(opd)) - 1
-let von_hi = 1000*(v(ond)[e] - v(vth)[e])
-let vop_lo = 1000*(v(opd)[e] - v(vtl)[e])
-let ck3 = abs(@n.xcore.xota.xmhma.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlma.nsg13_hv_nmos[ids][e])
-let ck4 = abs(@n.xcore.xota.xmhmb.nsg13_hv_pmos[ids][e]) + abs(@n.xcore.xota.xmlmb.nsg13_hv_nmos[ids][e])
-let ckb = 1e9*(ck3 + ck4 + abs(ck3 - ck4))/2
-let cka = $cka
-let clamp_leak_na = (cka + ckb + abs(cka - ckb))/2
-echo "von_at_vth_mv = $&von_hi"
-echo "vop_at_vtl_mv = $&vop_lo"
-echo "clamp_leak_na = $&clamp_leak_na"
-* overload: an input asking for twice the full-scale output; the clamps hold VOP and VON this far beyond VTH and VTL
-dc vdi 0 $vdi_ov $vdi_sto
-let e = length(v(opd)) - 1
-let clamp_hi_mv = 1000*(v(opd)[e] - v(vth)[e])
-let clamp_lo_mv = 1000*(v(vtl)[e] - v(ond)[e])
-echo "clamp_hi_mv = $&clamp_hi_mv"
-echo "clamp_lo_mv = $&clamp_lo_mv"
 .endc
 .end
