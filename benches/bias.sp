@@ -34,7 +34,7 @@ XCWO ib_ota avss cparasitic C=30f
 XCWA ib_cmpa avss cparasitic C=30f
 XCWB ib_cmpb avss cparasitic C=30f
 XCWS ib_osc avss cparasitic C=30f
-* VCM loads: the OTA's CMFB gates (two 4u/1u PMOS) and both T networks' Rx (2 x 50 k) to a node held by 21 pF
+* VCM loads: the OTA's CMFB gates (two 4u/1u PMOS) and both T networks' Rx (2 x 25 k) to a node held by 21 pF
 XCM1 avss vcm avss avdd sg13_hv_pmos w=4u l=1u ng=1 m=1
 XCM2 avss vcm avss avdd sg13_hv_pmos w=4u l=1u ng=1 m=1
 XRX1 vcm xn avss rppd w=1e-6 l=192e-6 m=1 b=0

@@ -20,8 +20,8 @@ or not built, with its reason.
 ```
             AVDD/AVSS                                              PVDD/PGND
  INP ---+                                                      +--------------+
-        |  tnet: Rin 200k, Rfb 400k,       core                |  driver A    |   bridge   OUTA
- INN ---+  C1 - X - C2 (21 pF), Rx 50k  +-----------+   PWMA   |  (dead time, |  one       ---+
+        |  tnet: Rin 100k, Rfb 200k,       core                |  driver A    |   bridge   OUTA
+ INN ---+  C1 - X - C2 (42 pF), Rx 25k  +-----------+   PWMA   |  (dead time, |  one       ---+
         |  SUMP/SUMN -----------------> | ota       | -------> |  HOLD)       |  hbleg        |  32 ohm
         |          ^                    | (CMFB,RST,|   PWMB   |  driver B    |  per leg      |  + 30 uH
         |          | OUTA/OUTB (Rfb)    |  clamp)   | -------> |              |            ---+
