@@ -41,7 +41,8 @@ and the feedback capacitance seen by the OTA (C1 and C2 in series, 21 pF against
 doubles its feedback factor, so the OTA's response to the ripple is faster. Half-period THD: 0.052 % with the
 1 um x 387 um units, 0.050 % with 0.5 um x 193.1 um units (less capacitance a unit), against 0.080 %.
 The 0.5 um units are in the schematic (commit 4230a7e); `ota` at tt on it: pm_deg 87.3, cm_pm_deg 74.1
-(87.4 and 74.7 before). Costs: twice the T network's MIM area (84 pF more), and the resistor units at a
+(87.4 and 74.7 before); `cost` at tt: 3.63 s of CPU per us, 1134 points per carrier cycle (3.55 and 1138
+before: the same within the machine's spread). Costs: twice the T network's MIM area (84 pF more), and the resistor units at a
 quarter of the area, so their mismatch is about twice (Rfb A - B now about 2.6 mV of output offset, 1 sigma,
 against 0.9), which the `offset` run at ss_cold has yet to show.
 Tried and dropped: a capacitor across each Rfb (40 and 80 fF) to cancel the string's delay: the edges it
