@@ -7,8 +7,8 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := decap bias carrier ota tnet pwmcmp driver hbleg dvddok lvlup lvldn
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout plot test pytest signoff main cost crossings clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout reduced plot test pytest signoff main cost crossings clean
+all: netlist rtl layout reduced
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,15 @@ build/layout/core.mag: layout/core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q 'core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.magic.gds build/layout/core.gds
+
+# The core's extraction for the simulations (layout/reduce.py): Magic's netlist as signoff extracts it, with
+# each transistor's fingers merged back into one device and the dummies dropped, which halves the cost of a
+# whole-circuit run; signoff judges it in place of its own (`extracted` in signoff/atimbre.toml and core.toml).
+reduced: build/layout/core.reduced.spice
+
+build/layout/core.reduced.spice: build/layout/core.mag layout/reduce.py $(NETLISTS)
+	signoff extract layout/extract.toml core
+	python3 layout/reduce.py build/extracted/core.spice $@
 
 # The layout's picture for the notes (doc/core-layout.png, committed).
 plot: doc/core-layout.png

@@ -132,3 +132,33 @@ more current or a smaller inverter in the comparator's second stage.
 - rppd segments of 38.5 um extract as 38 um: segments stay under 37 um.
 - `box values` works in microns after the kit's rc file: the script sets internal units before each use
   (the first GDS was 1.6 GB).
+
+## The extraction in the whole-circuit runs: fingers merged (layout/reduce.py)
+
+**Seen:** with the core listed with its layout in `signoff/atimbre.toml`, `make cost` at tt (commit 6029532 with the
+T network of 1d09762) read 9.62 s of CPU per simulated us against 4.39 on the schematic: 382 PSP instances,
+2.06 ms per Newton iteration, the same 1511 points per carrier cycle. Magic extracts each finger of a
+multi-finger transistor, and each dummy, as a device: the core's 91 transistors became 258 PSP instances, and
+a PSP instance costs the same at every iteration whatever its width.
+
+**Fix:** `make reduced` takes Magic's extraction (`signoff extract layout/extract.toml core`) and merges each
+transistor's fingers back into one device (same model, length, gate and bulk, the same drain-source pair in
+either order: widths summed, ng the finger count, each side's junction areas and perimeters summed on that
+side), and drops the 22 dummies whose four terminals are one net. Every capacitor (1210) and resistor segment
+stays as Magic extracted it. signoff judges it as the core's extraction (`extracted` in both configurations):
+it matched the schematic, and `signoff run signoff/core.toml` ended SIGNOFF PASS with both faults caught
+(the quad's drain slip by LVS, the Miller capacitors a decade small by ota_pm_drawn). 258 transistors became
+81: parallel schematic devices with the same nets (the OTA's four input units a side, the comparator's two)
+merge too, into one device of their total area, whose mismatch draw then has the sigma of that area; the
+gradients that the common-centroid quad cancels are in no model either way. `make cost` at tt: 5.14 s per us,
+205 PSP, 1.11 ms per iteration, 1505 points per cycle; the rest of the rise over 4.39 is the extracted
+capacitors and the resistors' 80 segments.
+
+**Benches on the drawn core:** `ota` (its three AC runs; the circuit around it is `benches/ota_fixture.spice`,
+shared with `clamp`), `pwmcmp` and `carrier` instantiate `core` (the comparators' bench with the OTA unbiased
+and its outputs driven), so they simulate the extraction. `clamp` reads the clamp mirrors' device currents and
+so runs the schematic OTA; the extraction adds capacitance only, so at DC the drawn core is that circuit.
+Extracted (this reduced netlist, signoff sim, commit 6029532): ota_pm 87.49 deg at tt, 82.74 at ff_hot, 91.79
+at ss_cold; pwmcmp delay at most 17.42 ns (ff_hot, 2.7 V; both comparators, driven stiffly: the figure of
+20.13 ns above drove the comparator through 1 kohm from a lone extracted comparator), span at most 0.20 ns,
+hysteresis 6.13-7.38 mV, no wrong decision; carrier_slope at ss_cold 0.60 % at worst.
