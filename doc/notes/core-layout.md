@@ -158,7 +158,7 @@ capacitors and the resistors' 80 segments.
 shared with `clamp`), `pwmcmp` and `carrier` instantiate `core` (the comparators' bench with the OTA unbiased
 and its outputs driven), so they simulate the extraction. `clamp` reads the clamp mirrors' device currents and
 so runs the schematic OTA; the extraction adds capacitance only, so at DC the drawn core is that circuit.
-Extracted (this reduced netlist, signoff sim, commit 6029532): ota_pm 87.49 deg at tt, 82.74 at ff_hot, 91.79
+Extracted (Magic's full extraction, before the reduction; signoff sim, commit 6029532): ota_pm 87.49 deg at tt, 82.74 at ff_hot, 91.79
 at ss_cold; pwmcmp delay at most 17.42 ns (ff_hot, 2.7 V; both comparators, driven stiffly: the figure of
 20.13 ns above drove the comparator through 1 kohm from a lone extracted comparator), span at most 0.20 ns,
 hysteresis 6.13-7.38 mV, no wrong decision; carrier_slope at ss_cold 0.60 % at worst.
