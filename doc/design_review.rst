@@ -4,8 +4,11 @@ Design review: the project's table
 Every finding of the reviews of Atimbre, each with the test or run that shows it closed and its state:
 the plan's first review (DR1-DR12), the second review of the plan (R2-1 to R2-4), the review of the first
 cut (FC1-FC12) and the review of the changes after it (AR1-AR5). "Built" means the test or run exists here
-and was run as stated; figures are from the schematic (xschem netlists of the leaf cells) unless named
-otherwise; no layout exists yet. Rows not met stand in ``signoff/pending`` with their best figure.
+and was run as stated. The core (the OTA and both PWM comparators) is drawn (``layout/core.tcl``) and every
+bench that instantiates it simulates its extraction (capacitance only, fingers merged: ``layout/reduce.py``);
+the other blocks are xschem schematics. Figures name their run; "CI run" below is the test run of commit
+4266aea (``.ci/run`` on a fresh clone, empty HOME), whose table is the README's. Rows not met stand in
+``signoff/pending`` with their best figure.
 
 First review of the plan
 ------------------------
@@ -62,7 +65,7 @@ First review of the plan
    * - DR10
      - overload winds up the integrators
      - OTA output clamp at VTH/VTL from the carrier's ladder, with a dead zone (``xschem/ota.sch``)
-     - clamp built; the ``overload`` bench is not built
+     - built and met: ``benches/overload.sp`` (M = 1.3 for 40 us, then 0.7; rows overload_recover and overload_stable at ss_cold and ff_hot); recovery 11.79 us at ss_cold, 8.50 us at ff_hot, no unstable cycle, VOP/VON at most 192 mV beyond VTH/VTL (schematic core, commit 3c75307); CI run on the drawn core in the README
    * - DR11
      - carrier range at the corners
      - ``benches/carrier.sp`` at every corner, both supply and both temperature ends
@@ -135,7 +138,7 @@ Review of the first cut and of the changes after it
 ---------------------------------------------------
 
 The findings of ``design-review.md`` on the first cut (FC1-FC12) and on the plan's changes after it (AR1-AR5).
-Figures are from the schematic of this change, from the runs named in the README or in the notes cited.
+Figures are from the runs named in each row, in the README or in the notes cited.
 
 .. list-table::
    :header-rows: 1
@@ -148,18 +151,18 @@ Figures are from the schematic of this change, from the runs named in the README
    * - FC1
      - a whole-circuit run cost 16.8 s of CPU per simulated us (364 PSP)
      - ``make cost`` (``benches/cost.sp``, ``atimbre/cost.py``): CPU s per us, points per cycle, PSP count; CI time
-     - CI time built: the test run of commit 6bf8f24 took 28.0 minutes on 8 cores, every bench in it; cost open: 3.55 s per us at tt against 2.5, 215 PSP (``doc/notes/whole-circuit-speed.md``; ``signoff/pending`` whole_circuit_speed)
+     - CI time built (CI run, README); cost open: 5.14 s per us at tt against 2.5 on the drawn core's reduced extraction, 205 PSP (4.39 on the schematic with the internal nets' wire loads and chgtol 1e-13; 3.55 without them at chgtol 1e-12, which stopped two runs once they were added): ``doc/notes/whole-circuit-speed.md``, ``wire-loads-internal-nets.md``, ``core-layout.md``; ``signoff/pending`` whole_circuit_speed
    * - FC2
      - PWM comparator out of range at the old window; delay moved 1.1 ns
      - window AVDD/4..AVDD/2 with VCMO (``xschem/carrier.sch``, ``spice/analog.spice``); ``pwmcmp`` bench rows pwmcmp_delay, pwmcmp_delay_span, pwmcmp_hysteresis, pwmcmp_decisions at every corner, 2.7 and 3.6 V
      - built and met: delay 13.1-17.8 ns, span <= 0.10 ns, hysteresis 6.2-7.4 mV
    * - FC3
      - OTA clamp leaked 0.13-2.6 uA at VTH
-     - dead-zone clamp (``xschem/ota.sch``); ``ota`` prints clamp_leak_na (row clamp_leak); AR5 below
-     - built and met: at most 0.5 nA (ff_hot)
+     - dead-zone clamp (``xschem/ota.sch``); ``clamp`` prints clamp_leak_na (row clamp_leak: the clamp mirrors' currents on the schematic OTA, which at DC is the drawn core), its points reached by DC sweeps since the crossed corners ss, 85 C, 3.6 V and ss with bcs passives showed operating points that fell back to a transient one (``doc/notes/crossings.md``); AR5 below
+     - built and met: at most 0.5 nA (ff_hot), 0.084 nA at ss, 85 C, 3.6 V
    * - FC4
      - stage 2 cut so that a planted fault would show
-     - stage 2 at 80 uA, Cc 2.1 pF, Rz 2.6 k on their merits; fault ``tests/faults/ota_cc_decade.patch`` (Cc a decade small) caught by ota_pm (``doc/notes/ota-miller-fault-margin.md``)
+     - stage 2 at 80 uA, Cc 2.1 pF, Rz 2.6 k on their merits; fault ``tests/faults/ota_cc_decade.patch`` (Cc a decade small in each dimension, alike in schematic and layout, so LVS still matches) caught by ota_pm in ``signoff/atimbre.toml`` and by ota_pm_drawn in ``signoff/core.toml`` (``doc/notes/ota-miller-fault-margin.md``)
      - built: pm 81.9-91.4 deg; the fault reads 12-19 deg
    * - FC5
      - ``m=`` on the project's own subcircuits
@@ -187,12 +190,12 @@ Figures are from the schematic of this change, from the runs named in the README
      - built: dc_gain and gain_6k met, offset_pop met over 30 samples (test run of commit 02c038d)
    * - FC11
      - the whole circuit did not start from the supply ramp at tt, -20 C
-     - ``static`` at every corner and both temperature ends, ``wakeup`` at every corner; the ``crossings`` target
-     - static and wakeup start at every corner and temperature end (test run of commit 02c038d); ``crossings`` not built
+     - ``static`` at every corner and both temperature ends, ``wakeup`` at every corner; the ``crossings`` target (``benches/crossings.toml``: ss 85 C 3.6 V, ff 85 C 2.7 V, ff -20 C, ff with wcs passives, ss with bcs)
+     - built: static and wakeup start at every corner and temperature end (CI run); ``make crossings`` at commit 3c75307: every block works and ``idle`` starts from the ramp at all five crossed corners; its one block finding (the ``ota`` bench's operating points) mended, carrier_slope's known point seen again (``doc/notes/crossings.md``)
    * - FC12
      - THD 0.17 % on the transistors, bursts at zero crossings
-     - ``tone`` prints thd_pct (row tone_thd); measurement test ``tests/test_measure.py`` (harmonics)
-     - open: 0.075 % at tt (test run of commit 02c038d); the bursts remain (``doc/notes/tone-thd-zero-crossing-bursts.md``)
+     - ``tone`` prints thd_pct (row tone_thd); measurement test ``tests/test_measure.py`` (harmonics); the mechanism: the ripple fed back through Rfb and the OTA arrives too late for the second leg's crossing near zero (``doc/notes/tone-thd-zero-crossing-bursts.md``); fix: the T network at half its impedance with the same time constants
+     - built and met: 0.0368 % at tt on the drawn core (``signoff sim`` at commit 2c7967f; CI run in the README); 0.0399 % on the schematic (commit 4230a7e)
    * - AR1
      - carrier slowed 20 % by the new window
      - charge current from AVDD/RSET x 5/8, recentred
@@ -208,7 +211,7 @@ Figures are from the schematic of this change, from the runs named in the README
    * - AR4
      - CI arithmetic left benches out
      - ``make cost`` and the CI time
-     - CI time built (28.0 minutes, test run of commit 6bf8f24, without ``overload`` and ``agree``, which are not built yet); cost open with FC1
+     - CI time built (CI run, with ``overload``; ``agree`` is not built yet); cost open with FC1
    * - AR5
      - ``ota`` bench closed DC at VCMO, not PVDD/2
      - AVDD/8 in series with each bench inductor; ``ota`` prints vsum

@@ -41,8 +41,9 @@ in `spice/` (`core` = ota + two pwmcmp, `bridge`, `analog`, `atimbre` = `analog`
 ngspice's d_cosim). The sequencer is `rtl/wakeseq.sv`. Benches are plain ngspice decks in `benches/`;
 measurements that ngspice cannot make are the Python package `atimbre/`, tested in `tests/`. `core` is drawn
 in Magic by `layout/core.tcl` (`make layout`, picture `doc/core-layout.png` by `make plot`), signed off by
-`signoff/core.toml` (DRC, LVS, extraction and the OTA's phase margin on the extracted core;
-`doc/notes/core-layout.md`).
+`signoff/core.toml` (DRC, LVS, extraction, the OTA's phase margin on the extracted core and two planted
+faults; `doc/notes/core-layout.md`). Every bench that instantiates `core` simulates its extraction (capacitance
+only), with each transistor's fingers merged back into one device by `layout/reduce.py` (`make reduced`).
 
 **Port requirement:** the inputs INP and INN sit at a common mode of 0.9 V +- 0.1 V (the OTA's input range with
 the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold).
@@ -105,6 +106,9 @@ On a fresh machine with the tools below:
 
 `.ci/run` installs what the tests use and calls `make test`. `make cost` prints what a whole-circuit run
 costs at tt (CPU s per simulated us, points per carrier cycle, PSP count; `doc/notes/whole-circuit-speed.md`).
+`make crossings` (outside CI) runs each block's shortest bench and `idle` at five crossed corners
+(`benches/crossings.toml`; results in `doc/notes/crossings.md`). `make layout` draws the core, `make reduced`
+writes its reduced extraction, `make plot` its picture.
 
 ## Tools
 
@@ -112,7 +116,8 @@ The project needs `signoff`, the sign-off command of this workplace, on PATH. `s
 signoff/atimbre.toml` judges every row of the locked limits (`signoff/atimbre.limits.toml`, an unchanged
 copy of the specification's lock) with the benches, cells and faults of `signoff/atimbre.toml`. Its last
 line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR; only SIGNOFF PASS is signed off. OPEN means that all
-that failed stands in `signoff/pending`.
+that failed stands in `signoff/pending`. `signoff run signoff/core.toml` judges the drawn core: DRC, LVS,
+its extraction and one row on it alone.
 
 Also used: ngspice (45), xschem, Icarus Verilog, Magic, Python 3 with NumPy, pytest and KLayout's Python
 module (`klayout`, for the GDS's EXTBlock and the layout picture), and the IHP SG13G2 kit under $PDK_ROOT

@@ -26,3 +26,9 @@ for a stage 2 with margin of its own, so the planted fault is the slip the hones
 capacitors a decade small (w 3.74 um for 37.4 um), which gives pm_deg 15.5 / 18.7 / 12.4 deg
 (`tests/faults/ota_cc_decade.patch`). Runs: `ota` bench at the three corners, with and without the patch,
 on the schematic of the commit that brings this note.
+
+**Once the core was drawn:** the simulations take the core's extraction, which the schematic patch alone does not
+change, so the planted slip is made alike in the schematic (`xschem/ota.sch`) and the layout script
+(`layout/core.tcl`): both Miller capacitors 3.74 um square where 37.4 um is meant (21 fF for 2.1 pF). The drawn
+core still matches its schematic, and the phase margin catches it: row ota_pm in `signoff/atimbre.toml` and
+ota_pm_drawn in `signoff/core.toml` (`signoff run signoff/core.toml` at commit 2c7967f: faults 2 of 2 caught).
