@@ -7,7 +7,7 @@ cut (FC1-FC12) and the review of the changes after it (AR1-AR5). "Built" means t
 and was run as stated. The core (the OTA and both PWM comparators) is drawn (``layout/core.tcl``) and every
 bench that instantiates it simulates its extraction (capacitance only, fingers merged: ``layout/reduce.py``);
 the other blocks are xschem schematics. Figures name their run; "CI run" below is the test run of commit
-4266aea (``.ci/run`` on a fresh clone, empty HOME), whose table is the README's. Rows not met stand in
+4266aea (``.ci/run`` on a fresh clone, empty HOME, 47.0 minutes), whose table is the README's. Rows not met stand in
 ``signoff/pending`` with their best figure.
 
 First review of the plan
@@ -155,7 +155,7 @@ Figures are from the runs named in each row, in the README or in the notes cited
    * - FC2
      - PWM comparator out of range at the old window; delay moved 1.1 ns
      - window AVDD/4..AVDD/2 with VCMO (``xschem/carrier.sch``, ``spice/analog.spice``); ``pwmcmp`` bench rows pwmcmp_delay, pwmcmp_delay_span, pwmcmp_hysteresis, pwmcmp_decisions at every corner, 2.7 and 3.6 V
-     - built and met: delay 13.1-17.8 ns, span <= 0.10 ns, hysteresis 6.2-7.4 mV
+     - built and met on the drawn core (both comparators, CI run): delay at most 17.42 ns, span at most 0.205 ns, hysteresis from 6.13 mV, no wrong decision
    * - FC3
      - OTA clamp leaked 0.13-2.6 uA at VTH
      - dead-zone clamp (``xschem/ota.sch``); ``clamp`` prints clamp_leak_na (row clamp_leak: the clamp mirrors' currents on the schematic OTA, which at DC is the drawn core), its points reached by DC sweeps since the crossed corners ss, 85 C, 3.6 V and ss with bcs passives showed operating points that fell back to a transient one (``doc/notes/crossings.md``); AR5 below
@@ -171,7 +171,7 @@ Figures are from the runs named in each row, in the README or in the notes cited
    * - FC6
      - triangle slope 7 % p-p from the comparators' input pairs
      - 48 pF timing capacitor, comparator first stage clamped, steering switches driven by an inverter (``doc/notes/carrier-slope-comparator-triode.md``, ``carrier-peak-turnaround.md``, ``carrier-clk-driver.md``); ``carrier`` prints slope_dev_pct (row carrier_slope)
-     - open: 1.31 % at ff_hot, 85 C, 2.7 V; 0.29-0.76 % at the other 11 points (``signoff/pending``; three attempts in the notes)
+     - open: 1.18 % at ff_hot, 85 C, 2.7 V with the drawn core's comparators (CI run); under 1 % at the other 11 points (0.23 % the least) (``signoff/pending``; three attempts in the notes)
    * - FC7
      - ``dvddok`` held OK high for 0.7 us of an AVDD ramp
      - static detector (``doc/notes/dvddok-power-up-state.md``); ``lvl`` bench, row lvl_safe
@@ -187,7 +187,7 @@ Figures are from the runs named in each row, in the README or in the notes cited
    * - FC10
      - (noted) wake-up rows cannot see an open loop
      - dc_gain, gain_6k and the 30-sample ``offset`` in CI
-     - built: dc_gain and gain_6k met, offset_pop met over 30 samples (test run of commit 02c038d)
+     - built: dc_gain (at most 0.325 %) and gain_6k (0.0068 dB) met, offset_pop met over 30 samples on the drawn core (CI run)
    * - FC11
      - the whole circuit did not start from the supply ramp at tt, -20 C
      - ``static`` at every corner and both temperature ends, ``wakeup`` at every corner; the ``crossings`` target (``benches/crossings.toml``: ss 85 C 3.6 V, ff 85 C 2.7 V, ff -20 C, ff with wcs passives, ss with bcs)
@@ -207,7 +207,7 @@ Figures are from the runs named in each row, in the README or in the notes cited
    * - AR3
      - small comparator pairs would pop
      - input devices 2 x 100u/1u a side (``xschem/pwmcmp.sch``); ``offset_pop`` over 30 samples
-     - built: offset_pop at most 9.6 mV over 30 samples (test run of commit 02c038d)
+     - built: offset_pop at most 10.61 mV over 30 samples on the drawn core's extraction, offset 3 sigma -9.11 mV (CI run)
    * - AR4
      - CI arithmetic left benches out
      - ``make cost`` and the CI time

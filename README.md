@@ -51,47 +51,59 @@ the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold
 ## Results
 
 From `signoff run signoff/atimbre.toml` in the run of the test command (`.ci/run`, which calls `make test`) on
-commit 6bf8f24 in a fresh clone with an empty HOME, 23 December 2026: the whole test command took 28.0 minutes
-on 8 cores (164 CPU minutes) and ended SIGNOFF OPEN; copied from its `build/signoff/atimbre/spec/table.md`.
-Every figure is from the schematic (xschem netlists of the leaf cells, no layout, no model). Rows that show no
-figure, or are missed, stand in `signoff/pending` with their reason.
+commit 4266aea in a fresh clone with an empty HOME, 23 December 2026, copied from its
+`build/signoff/atimbre/spec/table.md`: the whole test command took 47.0 minutes on 8 cores (308 CPU minutes).
+That run ended SIGNOFF FAIL on one item alone: wake_pop's figure, 0.131 mV, was taken for a figure without its
+unit's prefix, so it shows no figure below; the wakeup bench now lists pop_mv as printed in mV (commit
+7a06e24), and the test run of that commit is named at the end of this section.
+
+Where the figures come from: every bench that instantiates the core (the OTA and both PWM comparators) ran
+its extraction from the drawn layout (capacitance only, fingers merged: `layout/reduce.py`), whatever the
+Status column's wording: `ota`, `carrier`, `pwmcmp`, and every whole-circuit bench (`wakeup`, `static`, `tone`,
+`idle`, `powerdown`, `offset`, `overload`); the offset and pop rows are the 30-sample mismatch run on that
+extraction. The other blocks (bias, carrier, T network, drivers, bridge, level shifters, `dvddok`, decoupling)
+are schematics, and `bias`, `lvl` and `clamp` (the clamp's device currents on the schematic OTA, which at DC
+is the drawn core) are schematic figures. No figure is from a model. Rows that show no figure, or are missed,
+stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | THD at 6 kHz, M = 0.7, into 32 ohm + 30 uH (real-number model, block parameters from the same corner) | at most 0.05 |  | % |  |  |  | not measured |
-| carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 0.79137 | MHz | ss_cold temp=85 vdd=3.6 | 0.79137 | 1.1815 | met on the schematic |
-| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 82.63 | deg | ff_hot | 82.63 | 91.401 | met on the schematic |
-| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.349 | us | ss_cold | 16.025 | 23.349 | met on the schematic |
-| largest carrier-averaged differential output during wake-up | at most 30 | 3.8259e-07 | mV | ss_cold | 3.2653e-07 | 3.8259e-07 | met on the schematic |
-| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -8.4183 | mV | ss_cold, 3sigma of 30 samples | -8.4183 | 6.8617 | met on the schematic |
-| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.023 | % | ss_cold temp=85 | 91.023 | 95.047 | met on the schematic |
-| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.91809 | mA | tt | 0.91809 | 0.91809 | met on the schematic |
-| AVDD + PVDD current with EN low | at most 1 | 0.3619 | uA | ff_hot | 0.3619 | 0.3619 | met on the schematic (stretch) |
+| carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 0.79159 | MHz | ss_cold temp=85 vdd=3.6 | 0.79159 | 1.1822 | met on the schematic |
+| loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 83.261 | deg | ff_hot | 83.261 | 92.246 | met on the schematic |
+| enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.35 | us | ss_cold | 16.018 | 23.35 | met on the schematic |
+| largest carrier-averaged differential output during wake-up | at most 30 |  | mV |  |  |  | not measured |
+| differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -9.1095 | mV | ss_cold, 3sigma of 30 samples | -9.1095 | 8.2366 | met on the schematic |
+| bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.052 | % | ss_cold temp=85 | 91.052 | 95.042 | met on the schematic |
+| AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.92497 | mA | tt | 0.92497 | 0.92497 | met on the schematic |
+| AVDD + PVDD current with EN low | at most 1 | 0.35979 | uA | ff_hot | 0.35979 | 0.35979 | met on the schematic (stretch) |
 | model against extracted transistors: differential duty cycle (leg A minus leg B) at static M = 0.7, over 100 carrier cycles | at most 0.005 |  |  |  |  |  | not measured |
-| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0065835 | dB | tt | 0.0065835 | 0.0065835 | met on the schematic |
-| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.32431 | % | ss_cold temp=85 | 0.30796 | 0.32431 | met on the schematic |
-| OTA common-mode feedback loop phase margin | at least 45 | 72.827 | deg | ff_hot | 72.827 | 77.243 | met on the schematic |
+| closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0067951 | dB | tt | 0.0067951 | 0.0067951 | met on the schematic |
+| carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.3252 | % | ss_cold temp=85 | 0.30887 | 0.3252 | met on the schematic |
+| OTA common-mode feedback loop phase margin | at least 45 | 69.917 | deg | ff_hot | 69.917 | 74.398 | met on the schematic |
 | carrier cycles, of 50 at static M = 0.7, with an extra edge or a differential duty cycle off the mean by more than 0.01 | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
-| beta multiplier: EN to 90 % of its final current, from all nodes at 0 V | at most 10 | 0.13123 | us | ss_cold | 0.091972 | 0.13123 | met on the schematic |
+| beta multiplier: EN to 90 % of its final current, from all nodes at 0 V | at most 10 | 0.13122 | us | ss_cold | 0.091976 | 0.13122 | met on the schematic |
 | self-checking bench of the sequencer around the loop model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are x or z after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 9.711 | mV | ss_cold sample 16 | 0.47296 | 9.711 | met on the schematic |
-| dc_gain at the ends of the input common-mode range | at most 2 | 0.31973 | % | ss_cold vcm_in=0.8 | 0.31971 | 0.31973 | met on the schematic |
+| largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 10.61 | mV | ss_cold sample 25 | 1.0047 | 10.61 | met on the schematic |
+| dc_gain at the ends of the input common-mode range | at most 2 | 0.32055 | % | ss_cold vcm_in=1.0 | 0.32049 | 0.32055 | met on the schematic |
 | pwm_stable at the ends of the input common-mode range | at most 0 | 0 |  | ss_cold vcm_in=0.8 | 0 | 0 | met on the schematic |
-| THD at 6 kHz, M = 0.7, transistors: carrier-averaged output over one period, harmonics 2-7 | at most 0.05 | 0.075228 | % | tt | 0.075228 | 0.075228 | missed on the schematic |
-| OTA output clamp current into the first stage with VOP at VTH and VON at VTL (and the reverse) | at most 10 | 0.49572 | nA | ff_hot | 9.9562e-06 | 0.49572 | met on the schematic |
-| triangle slope over each tenth of its swing against its mean, both comparators on TRI at the M = 0.7 levels, at both supply and temperature ends | at most 1 | 1.3158 | % | ff_hot temp=85 vdd=2.7 | 0.2914 | 1.3158 | missed on the schematic |
-| PWM comparator delay, worst of rise and fall over the triangle's span | at most 20 | 17.869 | ns | ff_hot vdd=2.7 | 13.104 | 17.869 | met on the schematic |
-| PWM comparator delay variation over VTL - 0.15 V .. VTH + 0.15 V | at most 1 | 0.103 | ns | ff_hot vdd=3.6 | 0.061 | 0.103 | met on the schematic |
-| PWM comparator hysteresis | at least 5, at most 10 | 6.165 | mV | ss_cold vdd=3.6 | 6.165 | 7.3777 | met on the schematic |
+| THD at 6 kHz, M = 0.7, transistors: carrier-averaged output over one period, harmonics 2-7 | at most 0.05 | 0.036841 | % | tt | 0.036841 | 0.036841 | met on the schematic |
+| M = 1.3 for 40 us, then M = 0.7: input's return to the first of the regulated cycles that last to the end (DR10) | at most 20 | 11.804 | us | ss_cold | 8.5042 | 11.804 | met on the schematic |
+| unstable cycles (as pwm_stable) over the last 50 cycles after an overload of 40 us at M = 1.3 (DR10) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| OTA output clamp current into the first stage with VOP at VTH and VON at VTL (and the reverse) | at most 10 | 0.4673 | nA | ff_hot | 9.419e-06 | 0.4673 | met on the schematic |
+| triangle slope over each tenth of its swing against its mean, both comparators on TRI at the M = 0.7 levels, at both supply and temperature ends | at most 1 | 1.1785 | % | ff_hot temp=85 vdd=2.7 | 0.23271 | 1.1785 | missed on the schematic |
+| PWM comparator delay, worst of rise and fall over the triangle's span | at most 20 | 17.417 | ns | ff_hot vdd=2.7 | 12.591 | 17.417 | met on the schematic |
+| PWM comparator delay variation over VTL - 0.15 V .. VTH + 0.15 V | at most 1 | 0.205 | ns | ff_hot vdd=3.6 | 0.072 | 0.205 | met on the schematic |
+| PWM comparator hysteresis | at least 5, at most 10 | 6.1285 | mV | ss_cold vdd=2.7 | 6.1285 | 7.3786 | met on the schematic |
 | input levels, from the clamp below VTL to the clamp above VTH, at which the comparator decides wrongly | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 | level shifters and dvddok: unsafe outputs while DVDD is absent, and shifter edges slower than 50 ns | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 
-Read beside it: the wake-up pop is below 1 nV because `wakeup` runs without mismatch and both legs switch in
-phase; the pop from offsets is `offset_pop`, from the 30-sample mismatch run. `carrier_slope` is judged at both
+Read beside it: `wakeup` runs without mismatch, so its pop (0.13 mV) comes only from the drawn core's small
+asymmetries of wiring; the pop from offsets is `offset_pop`, from the 30-sample mismatch run. `carrier_slope` is judged at both
 supply and temperature ends of each corner. The `driver` bench is not run by `signoff run`, since no row reads
 it; its figures (dead time, edges, efficiency, bounce, points per edge) are in `doc/notes/driver-*.md`.
 

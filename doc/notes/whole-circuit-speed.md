@@ -57,3 +57,10 @@ sequential transitions per bridge edge (`signoff/pending`, whole_circuit_speed).
 `static` runs at a leg's body-diode turn-on (`wire-loads-internal-nets.md`), so the whole-circuit decks now use
 chgtol 1e-13: `make cost` at tt reads 4.39 s per us, 1506 points per carrier cycle, 0.944 ms per iteration,
 215 PSP (commit e05707f, schematic).
+
+**Then the drawn core:** Magic's extraction of the core made a run cost 9.62 s per us (382 PSP: every finger and
+dummy a device); with the fingers merged and the dummies dropped (`layout/reduce.py`, `core-layout.md`) 5.14 s
+per us at tt, 205 PSP, 1.11 ms per iteration, 1505 points per cycle (commit 2c7967f). The test run of commit
+4266aea (`.ci/run`, fresh clone, empty HOME) took 47.0 minutes on 8 cores and 308 CPU minutes, over the 45 that
+CI may take: `tone` (about 25 minutes alone at tt) is scheduled after the 30 offset samples and the 12 static
+points, so it started some 21 minutes in and ended the run. Open in `signoff/pending` (whole_circuit_speed).
