@@ -55,7 +55,9 @@ commit 4266aea in a fresh clone with an empty HOME, 23 December 2026, copied fro
 `build/signoff/atimbre/spec/table.md`: the whole test command took 47.0 minutes on 8 cores (308 CPU minutes).
 That run ended SIGNOFF FAIL on one item alone: wake_pop's figure, 0.131 mV, was taken for a figure without its
 unit's prefix, so it shows no figure below; the wakeup bench now lists pop_mv as printed in mV (commit
-7a06e24), and the test run of that commit is named at the end of this section.
+7a06e24). The test run of 7a06e24 (fresh clone, empty HOME, 45.4 minutes on 8 cores, 296 CPU minutes) ended
+SIGNOFF OPEN for `signoff/atimbre.toml`, with wake_pop met at 0.131 mV (ss_cold), and SIGNOFF PASS for
+`signoff/core.toml`; its other figures equal those below.
 
 Where the figures come from: every bench that instantiates the core (the OTA and both PWM comparators) ran
 its extraction from the drawn layout (capacitance only, fingers merged: `layout/reduce.py`), whatever the
