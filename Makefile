@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := decap bias carrier ota tnet pwmcmp driver hbleg dvddok lvlup lvldn
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout reduced plot test pytest signoff main cost crossings clean
+.PHONY: all netlist rtl layout reduced plot curves test pytest signoff main cost crossings clean
 all: netlist rtl layout reduced
 
 netlist: $(NETLISTS)
@@ -80,14 +80,31 @@ crossings: all
 	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --at $$vdd --at $$temp \
 	    -j $(CROSS_J) --out build/crossings/$$corner || status=1; done; exit $$status
 
+# The datasheet's curves (doc/curves.py; outside CI, about an hour on two cores): wake-up at tt, the static
+# bench swept over M at tt, 27 C (input common mode 0.9 V, so that every row of the bench runs the same five
+# points) and the OTA's loop gain at each corner, each run under build/curves/; then doc/wakeup.png,
+# doc/efficiency.png and doc/loop.png. signoff sim exits non-zero where a row is missed, as efficiency is
+# away from M = 0.7, so its status is not the target's: curves.py fails on any run that gave no figure.
+CURVES_J ?= 2
+CURVES_M := 0.1,0.3,0.5,0.7,0.9
+curves: all
+	-signoff sim signoff/atimbre.toml wakeup --corner tt --out build/curves/wakeup
+	-signoff sim signoff/atimbre.toml static --corner tt --at m_index=$(CURVES_M) --at temp=27 --at vcm_in=0.9 \
+	  -j $(CURVES_J) --out build/curves/static
+	-signoff sim signoff/atimbre.toml ota --corner tt,ss_cold,ff_hot -j $(CURVES_J) --out build/curves/ota
+	python3 doc/curves.py --wakeup build/curves/wakeup --static build/curves/static --ota build/curves/ota
+
 # The tests: everything built from source, the measurement tests, then signoff run on every configuration
 # in signoff/ (the locked limits files are included by them, not run alone). The pending list is printed
-# first, so that it stands in the log whatever follows.
+# first, so that it stands in the log whatever follows; last, the model's THD against the transistors' at
+# each corner where both were measured (atimbre/compare.py).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	@echo "== signoff/pending: what is not yet met or built"; cat signoff/pending
 	$(MAKE) pytest
 	$(MAKE) signoff
+	@echo "== the loop model's THD against the transistors' (listed misses gate nothing)"
+	python3 -m atimbre.compare build/signoff/atimbre/spec/values.csv
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,7 +3,8 @@
 * (over those 10 cycles, the largest deviation of the slope across any tenth of a rising or falling edge's
 * swing from that edge's mean slope), the triangle's peak, valley and slopes, the ladder's ratios (VCMO is
 * the OTA's output common-mode reference), the CLK pulses from EN on (shortest high or low time: no runts),
-* and the carrier's own AVDD current running and in power-down.
+* and the carrier's own AVDD current running and in power-down. It writes TRI, CLK and AVSS to carrier.raw,
+* from which the loop model takes the triangle's measured waveform.
 .include ../build/netlist/bias.spice
 .include ../build/netlist/carrier.spice
 .include ../build/netlist/ota.spice
@@ -78,6 +79,8 @@ XCWM vcmo avss cparasitic C=30f
 run
 let clkx = v(clk) - 0.5*(v(avdd) + v(avss))
 let trix = v(tri) - v(avss)
+* the triangle and its clock for the loop model (atimbre/model.py takes the measured waveform from this file)
+write carrier.raw v(tri) v(clk) v(avss)
 meas tran t_en when v(en)=1.65 rise=1
 meas tran ipd avg i(vmc) from=0.8u to=0.98u
 let ipd_ua = ipd*1e6

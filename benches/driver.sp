@@ -12,8 +12,10 @@ driver bench: two drivers and the bridge (two hbleg) into 32 ohm + 30 uH: idle, 
 *     falling: GP to GN), both legs, idle and M = 0.7; dead_min_ns the smallest (negative would be overlap). Thresholds
 *     are constant-current ones (100 nA x W/L of an 8.5u finger, referred to the die rails).
 *   rise_idle_ns, fall_idle_ns, rise_m7_ns (hard edge: the PMOS takes the load current), fall_m7_ns (soft): OUTA 10-90 %.
-*   delay_rise_ns, delay_fall_ns: IN (AVDD/2) to OUTA (PVDD/2) at M = 0.7; delay_mismatch_ns their difference,
-*     delay_mismatch_idle_ns the same at idle.
+*   delay_rise_ns, delay_fall_ns: IN (AVDD/2) to OUTA (PVDD/2) at M = 0.7 (the load current out of A: its rise hard,
+*     its fall soft); delay_mismatch_ns their difference, delay_mismatch_idle_ns the same at idle;
+*     delay_b_rise_ns, delay_b_fall_ns: the same for leg B at M = 0.7 (current into B: rise soft, fall hard);
+*     delay_idle_rise_ns, delay_idle_fall_ns: leg A at idle (no load current). The loop model takes all six.
 *   shoot_ma: largest overlap of the two FETs' forward currents in either leg (PMOS supply to output while PVDD > OUT,
 *     NMOS output to ground while OUT > PGND; the PSP channel current [ids] is a magnitude whose direction follows Vds,
 *     so reverse and freewheeling conduction is not counted); shoot_pct against the peak load current iload_ma.
@@ -208,6 +210,12 @@ let delay_rise_ns = dly_r_ma
 let delay_fall_ns = dly_f_ma
 let delay_mismatch_ns = dly_r_ma - dly_f_ma
 let delay_mismatch_idle_ns = dly_r_ia - dly_f_ia
+* each edge with the load current for it (leg B at M = 0.7: current into B, its rise soft and its fall hard),
+* and with none (leg A at idle): the loop model's driver delays
+let delay_b_rise_ns = dly_r_mb
+let delay_b_fall_ns = dly_f_mb
+let delay_idle_rise_ns = dly_r_ia
+let delay_idle_fall_ns = dly_f_ia
 * leg B delay against leg A edge offsets
 meas tran xr_ref_i when v(INB)=hv fall=1 from=11448n to=11481n
 meas tran xr_ref_o when v(OUTB)=hv rise=1 from=11448n to=11481n
@@ -375,6 +383,7 @@ print dead_rise_ns dead_fall_ns dead_min_ns
 print dd_r_ia dd_f_ia dd_r_ma dd_f_ma dd_r_mb dd_f_mb
 print rise_idle_ns fall_idle_ns rise_m7_ns fall_m7_ns
 print delay_rise_ns delay_fall_ns delay_mismatch_ns delay_mismatch_idle_ns
+print delay_b_rise_ns delay_b_fall_ns delay_idle_rise_ns delay_idle_fall_ns
 print shoot_ma shoot_pct iload_ma
 print ron_ohm rp_ohm rn_ohm eff_pct psw_mw idle_ma
 print cross_shift_ns

@@ -46,6 +46,10 @@ let i2 = (-i(vpp) + i(vpn))/2
 let tdm = 1/(ac1.vy1 + i2) - 1
 let tdb = db(tdm)
 let tph = 180/pi*cph(tdm)
+* the differential loop gain for the datasheet's curve (doc/curves.py): frequency, |T| in dB, phase in deg
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt tdb tph
 meas ac ugf_hz when tdb=0 fall=last
 meas ac ph_ugf find tph at=ugf_hz
 let phw = ph_ugf - 360*floor((ph_ugf + 180)/360)

@@ -20,6 +20,8 @@ pwmcmp bench: the core's two PWM comparators against a triangle, their other inp
 *     (at the pins) to OUT at AVDD/2; rise is OUT rising (triangle rising through it), fall is OUT falling
 *   delay_atNN_rise_ns, delay_atNN_fall_ns: comparator A at each crossing level, NN % of the swing above VTL
 *     (the real-number model takes the delays against crossing level); delay_b_atNN_*: comparator B
+*   delay_slope75_rise_ns, delay_slope75_fall_ns: comparator A at the middle level with the triangle at 3/4
+*     of its slope (the model's delay against the relative slope at the crossing)
 *   delay_ns: the worse of the two
 *   delay_span_ns: largest minus smallest delay over the crossing levels and both comparators, rise and fall
 *     each, the worse
@@ -222,6 +224,24 @@ foreach dv -0.4 -0.15 0.15 0.4
     set wrong = "$&x"
   end
 end
+* the middle level again with the triangle at 3/4 of its slope (same swing, period 4/3): the slope a
+* comparator sees when the OTA's ripple runs with the triangle at the second crossing of a pulse; the
+* real-number model takes comparator delay against that relative slope (comparator A)
+let x = $vtl + 0.5*($vth - $vtl)
+alterparam vinp = $&x
+alterparam tper = 1.3888889u
+reset
+tran 2n 4.1666667u
+let vd = v(tri) - v(inp)
+let vo = v(out) - $vhalf
+meas tran tcr when vd=0 rise=1 from=1.3888889u
+meas tran tcf when vd=0 fall=1 from=1.3888889u
+meas tran tor when vo=0 rise=1 from=$&tcr
+meas tran tof when vo=0 fall=1 from=$&tcf
+let x = (tor - tcr)*1e9
+echo "delay_slope75_rise_ns = $&x"
+let x = (tof - tcf)*1e9
+echo "delay_slope75_fall_ns = $&x"
 * slow triangle, +-40 mV about the middle level: the two trip points
 let x = $vtl + 0.5*($vth - $vtl)
 set vm = "$&x"
