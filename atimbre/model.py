@@ -5,6 +5,9 @@
                                       over the listed cases
     python3 -m atimbre.model agree    the extracted transistors at static M = 0.7 over 100 carrier cycles
                                       against the model at the same corner (row model_agreement)
+    python3 -m atimbre.model sweep --dir DIR --out CSV --params CORNER=FILE ...
+                                      THD at 6 kHz against M (0.1-0.9, 4 periods a point) on the parameter
+                                      files that the model bench wrote, for the datasheet (make curves)
 
 Each first runs the block benches that the model takes its parameters from, at the corner, on the netlists
 that signoff supplies ($SIGNOFF_HEADER: models, options, temperature and parameters; $SIGNOFF_NETLIST: the
@@ -431,11 +434,45 @@ def agree_bench(folder, params_path, p, info, vvp, header, netlist):
             "duty_a_transistors": da_t, "duty_b_transistors": db_t, "window_us": window}
 
 
+SWEEP_M = (0.1, 0.3, 0.5, 0.7, 0.9)
+SWEEP_PERIODS = 4       # the datasheet's curve: 4 periods a point (the row's figure takes 20)
+
+
+def sweep(folder, params, out):
+    """THD at 6 kHz against M from the model, for the datasheet's curve: params is [(corner, parameter file
+    written by the model bench)]; writes a CSV of corner, m, thd_pct."""
+    os.makedirs(folder, exist_ok=True)
+    vvp = build_model(folder)
+    rows = []
+    for corner, path in params:
+        for m in SWEEP_M:
+            table = run_model(vvp, path, os.path.join(folder, f"{corner}_{m}.rec"), m, F_TONE,
+                              T_SETTLE + SWEEP_PERIODS / F_TONE + 2e-6, H_MAX)
+            rows.append((corner, m, record_thd(table, F_TONE, T_SETTLE, SWEEP_PERIODS)[0]))
+            print(f"{corner} M = {m}: thd_pct = {rows[-1][2]:.5f}")
+    with open(out, "w") as stream:
+        stream.write("corner,m,thd_pct\n")
+        stream.writelines(f"{c},{m},{t:.6f}\n" for c, m, t in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m atimbre.model", description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("model", "agree"))
+    parser.add_argument("bench", choices=("model", "agree", "sweep"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--params", nargs="*", default=[], metavar="CORNER=FILE",
+                        help="sweep: the model bench's loop.params of each corner")
+    parser.add_argument("--out", help="sweep: the CSV to write")
     args = parser.parse_args(argv)
+    if args.bench == "sweep":
+        if not args.params or not args.out or not args.dir or not all("=" in p for p in args.params):
+            print("error: sweep needs --dir, --out and --params CORNER=FILE ...", file=sys.stderr)
+            return 2
+        try:
+            sweep(os.path.abspath(args.dir), [tuple(p.split("=", 1)) for p in args.params], args.out)
+        except ModelError as error:
+            print(f"error: sweep: {error}", file=sys.stderr)
+            return 1
+        return 0
     env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
     missing = [k for k, v in env.items() if not v] + ([] if args.dir else ["SIGNOFF_DIR"])
     if missing:
