@@ -30,7 +30,8 @@ First review of the plan
    * - DR2
      - dead time costs THD in BD
      - ``tnet`` with Rx 50 k (fz 76 kHz); ``driver`` bench prints dead_rise_ns and dead_fall_ns at every corner
-     - bench built and run; the model's part is not built (model)
+     - bench built and run; the model carries each leg edge's delay hard, soft and idle against the load
+       current from the ``driver`` bench at each corner (``doc/model.md``)
    * - DR3
      - ``ota`` bench without DC feedback
      - ``benches/ota.sp``: DC closed through bench inductors in series with AVDD/8, FBA/FBB AC-grounded; prints
@@ -39,12 +40,12 @@ First review of the plan
    * - DR4
      - duty error on each leg is not what the loop regulates
      - ``agree`` on the differential duty
-     - not built (model)
+     - built: ``agree`` command bench (``atimbre/model.py``), row ``model_agreement`` at every corner
    * - DR5
      - shared ground and no package
      - PGND for bridge and drivers, AVSS for the analog; every supply, ground and output pin of every bench
        through the package (``benches/board.spice``, block benches)
-     - built; the model's packaged comparator delays are not built (model)
+     - built; the model takes the comparators' delays from the packaged ``pwmcmp`` bench
    * - DR6
      - DVDD absent: shifters power up either way
      - ``dvddok`` and three ``lvlup`` with their safe outputs strapped in ``spice/analog.spice``; ``lvl`` bench
@@ -61,7 +62,9 @@ First review of the plan
    * - DR9
      - a stopped clock leaves the sequencer part-way
      - ``rtl/wakeseq.sv`` forces its state asynchronously while en or rst_n is low; ``seq_reset`` (Icarus)
-     - reset test built and met; the ``seq_bench`` cases are not built (model)
+     - built and met: ``seq_reset``; ``seq_bench`` (``benches/seq_bench_tb.sv``, the sequencer around the loop
+       model: EN toggled in every phase, EN pulses shorter than a carrier period, EN before the carrier, runt
+       clocks, RSTN mid-count), failures 0; the planted fault ``wakeseq_count_sync_clear`` fails it
    * - DR10
      - overload winds up the integrators
      - OTA output clamp at VTH/VTL from the carrier's ladder, with a dead zone (``xschem/ota.sch``)
@@ -91,10 +94,14 @@ delay that varies with crossing level by 3 ns (third harmonic, per leg) gives 2 
 0.46 % of open-loop error; over M = 0.7 and abs(1 + L) = 23 that is 0.029 %, so a true 0.057 % would
 print as about 0.028 %. No transistor row measures harmonics, and the loop hides the error from dc_gain.
 
-Rule for the model (not built yet; the rule stands in the pending reason of ``thd_6k``): at each corner
-the ``model`` command extracts the PWM comparator's rise and fall delay against crossing level and the
-triangle's sampled waveform from block runs, and the model uses these tables, not constant delays and
-straight slopes.
+Rule for the model: at each corner the ``model`` command extracts the PWM comparator's rise and fall delay
+against crossing level and the triangle's sampled waveform from block runs, and the model uses these
+tables, not constant delays and straight slopes.
+
+Built: ``model/loop.sv`` takes each comparator's delay at 10, 30, 50, 70 and 90 % of the swing, rise and
+fall, and the delay added at 3/4 of the triangle's slope (``pwmcmp`` bench), and the triangle as 41 measured
+points over one period (``carrier`` bench, ``carrier.raw``); ``doc/model.md`` lists every parameter and its
+bench. State: built; ``thd_6k`` is measured at every corner (``signoff/pending`` while missed).
 
 R2-2  A window that opens at READY + 15 us misses the pop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -119,8 +126,9 @@ R2-3  Gain and agreement errors are signed, against upper limits only
 Fixed for the transistor rows: ``gain_err_pct`` is abs(out / (2 x in) - 1) x 100 and ``gain_err_db`` is
 abs(20 log(out / in) - 20 log 2). Tests with errors of either sign that must fail:
 ``tests/test_measure.py::test_gain_error_is_a_magnitude`` and ``test_gain_error_db_is_a_magnitude``.
-``duty_err`` comes with the model and the ``agree`` bench (not built yet): its pending reason says it is
-defined as a magnitude.
+``duty_err`` of the ``agree`` bench is the magnitude of the difference of the differential duty (dA - dB),
+model against transistors, with each leg's signed error printed beside it (``atimbre/model.py``,
+``agree_bench``).
 
 R2-4  The input common-mode voltage was never stated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,9 +11,12 @@ Chang, "THD of closed-loop analog PWM class-D amplifiers", IEEE TCAS-I, 2008, eq
 carrier, one OTA with a C-R-C T network (two integrations and a zero near 76 kHz: high loop gain at 3 f_in,
 low at fc) and BD modulation, both legs switching in phase at idle.
 
-Every block exists as transistors on the schematic; nothing is drawn yet, and the real-number model, the
-sequencer's own bench and its flow are not built. `signoff/pending` lists every row and part that is not met
-or not built, with its reason.
+Every block exists as transistors: the OTA and both PWM comparators are drawn as one core and simulated
+from its extraction, the other blocks are xschem schematics. A real-number model of the loop
+(`model/loop.sv`, `doc/model.md`) carries the THD row from block benches at each corner; the sequencer has
+a self-checking bench around that model and goes through the kit's stock OpenROAD flow. What you get as a
+user is in the datasheet, `doc/datasheet.md`. `signoff/pending` lists every row and part that is not met or
+not built, with its reason.
 
 ## Block diagram
 
@@ -118,11 +121,20 @@ On a fresh machine with the tools below:
     make test     # builds everything from source, runs pytest and signoff run on each configuration in
                   # signoff/, and prints signoff/pending
 
-`.ci/run` installs what the tests use and calls `make test`. `make cost` prints what a whole-circuit run
+`.ci/run` installs what the tests use and calls `make test`; after `signoff run`, `make test` prints the
+model's THD against the transistors' at each corner where both were measured (`atimbre/compare.py`; a
+difference over 3 dB is a listed miss, which gates nothing). `make cost` prints what a whole-circuit run
 costs at tt (CPU s per simulated us, points per carrier cycle, PSP count; `doc/notes/whole-circuit-speed.md`).
 `make crossings` (outside CI) runs each block's shortest bench and `idle` at five crossed corners
 (`benches/crossings.toml`; results in `doc/notes/crossings.md`). `make layout` draws the core, `make reduced`
-writes its reduced extraction, `make plot` its picture.
+writes its reduced extraction, `make plot` its picture, `make curves` (outside CI) the datasheet's curves.
+
+The loop model runs under signoff as two command benches at each corner: `model` (`python3 -m
+atimbre.model model`: the block benches, then 20 periods of 6 kHz at M = 0.7, THD; at tt also the eq. 9
+cases) and `agree` (the whole circuit at static M = 0.7 against the model over 100 carrier cycles).
+`seq_bench` runs the sequencer around the model in Icarus (`benches/seq_bench_tb.sv`); `seq_flow` runs
+`flow/seq_flow.sh`, the kit's stock OpenROAD flow on `rtl/wakeseq.sv` at the slow and fast Liberty corners
+with a 5 % derate.
 
 ## Tools
 
@@ -134,10 +146,16 @@ that failed stands in `signoff/pending`. `signoff run signoff/core.toml` judges 
 its extraction and one row on it alone.
 
 Also used: ngspice (45), xschem, Icarus Verilog, Magic, Python 3 with NumPy, pytest and KLayout's Python
-module (`klayout`, for the GDS's EXTBlock and the layout picture), and the IHP SG13G2 kit under $PDK_ROOT
-(default /opt/pdk).
+module (`klayout`, for the GDS's EXTBlock and the layout picture), Yosys and OpenROAD with
+OpenROAD-flow-scripts at $FLOW_HOME (the sequencer's flow), matplotlib for `make curves` only, and the IHP
+SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 
 ## Documents
+
+- `doc/datasheet.md`: the user's guide: pins, characteristics at each corner with their runs, wake-up and
+  power-down, curves.
+- `doc/model.md`: the loop model, its parameters and their benches, what it leaves out, and its comparisons
+  with eq. 9 and with the transistors.
 
 - `doc/design_review.rst`: every review finding (DR1-DR12, R2-1 to R2-4, FC1-FC12, AR1-AR5) with the test or
   run that shows it and its state.
