@@ -82,8 +82,9 @@ crossings: all
 
 # The datasheet's curves (doc/curves.py; outside CI, about an hour on two cores): wake-up at tt, the static
 # bench swept over M at tt, 27 C (input common mode 0.9 V, so that every row of the bench runs the same five
-# points) and the OTA's loop gain at each corner, each run under build/curves/; then doc/wakeup.png,
-# doc/efficiency.png and doc/loop.png. signoff sim exits non-zero where a row is missed, as efficiency is
+# points), the OTA's loop gain at each corner, and the loop model's THD against M at each corner (the model
+# bench, then its sweep), each run under build/curves/; then doc/wakeup.png, doc/efficiency.png, doc/loop.png
+# and doc/thd.png. signoff sim exits non-zero where a row is missed, as efficiency is
 # away from M = 0.7, so its status is not the target's: curves.py fails on any run that gave no figure.
 CURVES_J ?= 2
 CURVES_M := 0.1,0.3,0.5,0.7,0.9
@@ -92,7 +93,11 @@ curves: all
 	-signoff sim signoff/atimbre.toml static --corner tt --at m_index=$(CURVES_M) --at temp=27 --at vcm_in=0.9 \
 	  -j $(CURVES_J) --out build/curves/static
 	-signoff sim signoff/atimbre.toml ota --corner tt,ss_cold,ff_hot -j $(CURVES_J) --out build/curves/ota
-	python3 doc/curves.py --wakeup build/curves/wakeup --static build/curves/static --ota build/curves/ota
+	-signoff sim signoff/atimbre.toml model --corner tt,ss_cold,ff_hot -j $(CURVES_J) --out build/curves/model
+	python3 -m atimbre.model sweep --dir build/curves/sweep --out build/curves/sweep/thd.csv \
+	  --params $(foreach c,tt ss_cold ff_hot,$(c)=build/curves/model/spec/model/$(c)/loop.params)
+	python3 doc/curves.py --wakeup build/curves/wakeup --static build/curves/static --ota build/curves/ota \
+	  --thd build/curves/sweep/thd.csv
 
 # The tests: everything built from source, the measurement tests, then signoff run on every configuration
 # in signoff/ (the locked limits files are included by them, not run alone). The pending list is printed

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The datasheet's curves, each from the runs that feed it:
 
-    python3 doc/curves.py [--wakeup DIR] [--static DIR] [--ota DIR] [--thd CSV] [--out doc]
+    python3 doc/curves.py [--wakeup DIR] [--static DIR] [--ota DIR] [--thd CSV] [--out doc] [--revision TEXT]
 
 DIR is the --out folder of a `signoff sim signoff/atimbre.toml BENCH ...` run: each run of the deck is a
 folder DIR/spec/BENCH/* holding its deck (run.sp, whose first lines name the corner and parameters), its log
@@ -18,10 +18,12 @@ empty plot."""
 
 import argparse
 import csv
+import io
 import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
@@ -34,10 +36,12 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
+import PIL.Image  # noqa: E402
 
 SIZE, DPI = (8, 5), 100          # 800 x 500 px
 THD_LIMIT = 0.05                 # %, row thd_6k
-F_CARRIER_NOTE = "carrier-averaged: the mean over each carrier cycle, the part cycle from EN first"
+CAPTION = 0.07                   # share of the height kept for the caption
+REVISION = None                  # --revision: the sources the runs simulated, when not the working tree
 
 
 class CurveError(Exception):
@@ -175,8 +179,10 @@ def netlist_words(folder):
 
 
 def revision():
-    """The commit, or 'working tree of' it where files differ from it: the curves name the sources as they
-    stand when drawn, so draw them right after their runs (make curves)."""
+    """The commit, or 'working tree of' it where files differ from it. This is the tree as it stands when the
+    curves are drawn: draw them right after their runs (make curves), or name the runs' tree with --revision."""
+    if REVISION:
+        return REVISION
     try:
         head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short=7", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
@@ -188,12 +194,16 @@ def revision():
 
 
 def caption(fig, text):
-    fig.text(0.01, 0.01, text, fontsize=7.5, color="0.25", ha="left", va="bottom")
+    """The run's words under the plot, in two lines at most (the plots leave the bottom 7 % free)."""
+    fig.text(0.01, 0.01, textwrap.fill(text, 150), fontsize=7.5, color="0.25", ha="left", va="bottom")
 
 
 def save(fig, path):
-    fig.savefig(path, dpi=DPI)
+    """The figure as an 800 x 500 PNG of 256 colours, which keeps it some tens of kB."""
+    drawn = io.BytesIO()
+    fig.savefig(drawn, format="png", dpi=DPI)
     plt.close(fig)
+    PIL.Image.open(drawn).convert("RGB").quantize(256).save(path, optimize=True)
     size = os.path.getsize(path)
     print(f"{path}: {size // 1024} kB")
     if size > 100 * 1024:
@@ -263,7 +273,7 @@ def wakeup(out, png):
     for ax in (top, low):
         ax.grid(True, lw=0.3, alpha=0.5)
     low.set_xlim(us[0], us[-1])
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, CAPTION, 1, 1))
     caption(fig, f"Bench wakeup, corner {corner}, {netlist_words(folder)}; {revision()}. "
                  f"Pop: largest |carrier-averaged OUTA - OUTB| from EN (limit 30 mV).")
     save(fig, png)
@@ -295,7 +305,7 @@ def efficiency(out, png):
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(m, eff, "o-", color="tab:blue", label="efficiency P(load) / P(PVDD)")
     for x, y in zip(m, eff):
-        ax.annotate(f"{y:.1f}", (x, y), textcoords="offset points", xytext=(0, -14), ha="center",
+        ax.annotate(f"{y:.1f}", (x, y), textcoords="offset points", xytext=(0, 7), ha="center",
                     fontsize=8, color="tab:blue")
     ax.plot([0.7], [80], "v", color="tab:red", ms=8, label="limit at M = 0.7: at least 80 %")
     ax.set_xlabel("modulation index M (differential output / PVDD)")
@@ -312,7 +322,7 @@ def efficiency(out, png):
     ax.legend(lines[0] + more[0], lines[1] + more[1], loc="lower right", fontsize=8, framealpha=0.9)
     ax.set_title(f"Bridge efficiency against static M at tt ({params['vdd']:g} V, {params['temp']:g} C)",
                  fontsize=10)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, CAPTION, 1, 1))
     caption(fig, f"Bench static (DC input, 50 carrier cycles from release + 15 us), corner tt, "
                  f"m_index {', '.join(f'{x:g}' for x in m)}, {netlist_words(points[0][3])}; {revision()}.")
     save(fig, png)
@@ -351,8 +361,9 @@ def loop(out, png):
         label = f"{corner} ({params['vdd']:g} V, {params['temp']:g} C): PM {pm:.1f} deg at {ugf_mhz:.2f} MHz"
         mag.semilogx(f, tdb, color=colours[corner], lw=1.2, label=label)
         ph.semilogx(f, tph, color=colours[corner], lw=1.2)
-        ph.plot([ugf_mhz * 1e6], [np.interp(np.log10(ugf_mhz * 1e6), np.log10(f), tph)], "o",
-                color=colours[corner], ms=4)
+        # the unity-gain frequency and phase margin as the bench prints them, where the curve must cross
+        mag.plot([ugf_mhz * 1e6], [0], "o", color=colours[corner], ms=4)
+        ph.plot([ugf_mhz * 1e6], [pm - 180], "o", color=colours[corner], ms=4)
     mag.axhline(0, color="0.5", lw=0.6)
     ph.axhline(-180, color="0.5", lw=0.6, ls="--")
     mag.set_ylabel("loop gain (dB)")
@@ -360,13 +371,14 @@ def loop(out, png):
     ph.set_xlabel("frequency (Hz)")
     ph.yaxis.set_major_locator(matplotlib.ticker.MultipleLocator(90))
     for ax in (mag, ph):
-        ax.grid(True, which="both", lw=0.3, alpha=0.5)
+        ax.grid(True, lw=0.3, alpha=0.5)
     mag.legend(loc="lower left", fontsize=8, framealpha=0.9)
-    mag.set_title("Loop-filter OTA: differential loop gain, broken at its output, with the T network and "
-                  "comparator loads", fontsize=10)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    mag.set_title("Loop-filter OTA: differential loop gain T with the T network and comparator loads", fontsize=10)
+    fig.tight_layout(rect=(0, CAPTION, 1, 1))
     caption(fig, f"Bench ota (Middlebrook double injection), corners tt, ss_cold, ff_hot, "
-                 f"{netlist_words(curves['tt'][3])}; {revision()}. Dots: unity gain.")
+                 f"{netlist_words(curves['tt'][3])}; {revision()}. Dots: unity gain and phase margin as "
+                 f"the bench prints them. FBA, FBB AC-grounded: the T network alone closes this loop, so below "
+                 f"the peak |T| falls with its capacitive feedback.")
     save(fig, png)
 
 
@@ -403,9 +415,9 @@ def thd(path, png):
     ax.grid(True, which="both", lw=0.3, alpha=0.5)
     ax.legend(loc="best", fontsize=8, framealpha=0.9)
     ax.set_title("THD at 6 kHz against M into 32 ohm + 30 uH, harmonics 2-7", fontsize=10)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(fig, f"Real-number loop model (block parameters from each corner), {os.path.basename(path)}; "
-                 f"{revision()}.")
+    fig.tight_layout(rect=(0, CAPTION, 1, 1))
+    caption(fig, f"Real-number loop model, 4 periods a point (python3 -m atimbre.model sweep), its parameters from "
+                 f"the model bench at each corner (drawn core extracted, other blocks schematic); {revision()}.")
     save(fig, png)
 
 
@@ -416,7 +428,11 @@ def main(argv=None):
     parser.add_argument("--ota", metavar="DIR", help="signoff sim --out folder of ota at tt, ss_cold, ff_hot")
     parser.add_argument("--thd", metavar="CSV", help="the real-number loop model's THD table")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs (default doc/)")
+    parser.add_argument("--revision", metavar="TEXT",
+                        help="the sources the runs simulated, e.g. 'commit 4151fdb' (default: the working tree now)")
     args = parser.parse_args(argv)
+    global REVISION
+    REVISION = args.revision
     jobs = [(args.wakeup, wakeup, "wakeup.png"), (args.static, efficiency, "efficiency.png"),
             (args.ota, loop, "loop.png"), (args.thd, thd, "thd.png")]
     jobs = [job for job in jobs if job[0] is not None]
