@@ -54,45 +54,48 @@ the carrier ripple on SUM; rows `input_cm_gain` and `input_cm_stable` at ss_cold
 ## Results
 
 From `signoff run signoff/atimbre.toml` in the run of the test command (`.ci/run`, which calls `make test`) on
-commit 4266aea in a fresh clone with an empty HOME, 23 December 2026, copied from its
-`build/signoff/atimbre/spec/table.md`: the whole test command took 47.0 minutes on 8 cores (308 CPU minutes).
-That run ended SIGNOFF FAIL on one item alone: wake_pop's figure, 0.131 mV, was taken for a figure without its
-unit's prefix, so it shows no figure below; the wakeup bench now lists pop_mv as printed in mV (commit
-7a06e24). The test run of 7a06e24 (fresh clone, empty HOME, 45.4 minutes on 8 cores, 296 CPU minutes) ended
-SIGNOFF OPEN for `signoff/atimbre.toml`, with wake_pop met at 0.131 mV (ss_cold), and SIGNOFF PASS for
-`signoff/core.toml`; its other figures equal those below.
+commit 0b1a56d in a fresh clone with an empty HOME, 24 December 2026, copied from its
+`build/signoff/atimbre/spec/table.md`: the whole test command took 94 minutes on 8 cores (642 CPU minutes;
+`signoff/pending` whole_circuit_speed). Its spec check ended OPEN (thd_6k and carrier_slope missed, both in
+`signoff/pending`); the run ended SIGNOFF FAIL on the faults check alone: the planted comparator fault of that
+commit (the second-stage tail an eighth of its width) made the pwmcmp bench's operating point fail at
+ss_cold, 2.7 V, which is no catch; the fault is now a quarter of the width (`tests/faults/pwmcmp_tail_quarter.patch`),
+which the pwmcmp bench reads at 16.6-24.2 ns with every run giving a figure.
 
 Where the figures come from: every bench that instantiates the core (the OTA and both PWM comparators) ran
 its extraction from the drawn layout (capacitance only, fingers merged: `layout/reduce.py`), whatever the
-Status column's wording: `ota`, `carrier`, `pwmcmp`, and every whole-circuit bench (`wakeup`, `static`, `tone`,
-`idle`, `powerdown`, `offset`, `overload`); the offset and pop rows are the 30-sample mismatch run on that
-extraction. The other blocks (bias, carrier, T network, drivers, bridge, level shifters, `dvddok`, decoupling)
-are schematics, and `bias`, `lvl` and `clamp` (the clamp's device currents on the schematic OTA, which at DC
-is the drawn core) are schematic figures. No figure is from a model. Rows that show no figure, or are missed,
+Status column's wording ("on the schematic" there means that some cell of the run is a schematic): `ota`,
+`carrier`, `pwmcmp`, the block benches inside `model` and `agree`, and every whole-circuit bench (`wakeup`,
+`static`, `tone`, `idle`, `powerdown`, `offset`, `overload`, the transistor half of `agree`); the offset and
+pop rows are the 30-sample mismatch run on that extraction. The other blocks (bias, carrier, T network,
+drivers, bridge, level shifters, `dvddok`, decoupling) are schematics, and `bias`, `lvl` and `clamp` are
+schematic figures. `thd_6k` comes from the real-number loop model (`doc/model.md`), its parameters from those
+block benches at each corner; `model_agreement` compares the model with the transistors. The sequencer's
+rows are from Icarus (`seq_bench`, `seq_reset`) and the OpenROAD flow (`seq_flow`). Rows that are missed
 stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD at 6 kHz, M = 0.7, into 32 ohm + 30 uH (real-number model, block parameters from the same corner) | at most 0.05 |  | % |  |  |  | not measured |
+| THD at 6 kHz, M = 0.7, into 32 ohm + 30 uH (real-number model, block parameters from the same corner) | at most 0.05 | 0.064194 | % | ss_cold | 0.050276 | 0.064194 | missed on the schematic |
 | carrier frequency, transistors, at each corner at both supply and temperature ends | at least 0.75, at most 1.25 | 0.79159 | MHz | ss_cold temp=85 vdd=3.6 | 0.79159 | 1.1822 | met on the schematic |
 | loop-filter OTA differential phase margin with its feedback network and comparator loads | at least 55 | 83.261 | deg | ff_hot | 83.261 | 92.246 | met on the schematic |
 | enable to regulated switching, transistors with the sequencer in the run | at most 50 | 23.35 | us | ss_cold | 16.018 | 23.35 | met on the schematic |
-| largest carrier-averaged differential output during wake-up | at most 30 |  | mV |  |  |  | not measured |
+| largest carrier-averaged differential output during wake-up | at most 30 | 0.13145 | mV | ss_cold | 0.10477 | 0.13145 | met on the schematic |
 | differential output offset, untrimmed, mean +- 3 sigma of a fixed-seed mismatch run | at least -15, at most 15 | -9.1095 | mV | ss_cold, 3sigma of 30 samples | -9.1095 | 8.2366 | met on the schematic |
 | bridge efficiency P(load)/P(PVDD) at static M = 0.7 into 32 ohm + 30 uH, each corner at both temperature ends | at least 80 | 91.052 | % | ss_cold temp=85 | 91.052 | 95.042 | met on the schematic |
 | AVDD + PVDD current with no signal, switching at idle | at most 3 | 0.92497 | mA | tt | 0.92497 | 0.92497 | met on the schematic |
 | AVDD + PVDD current with EN low | at most 1 | 0.35979 | uA | ff_hot | 0.35979 | 0.35979 | met on the schematic (stretch) |
-| model against extracted transistors: differential duty cycle (leg A minus leg B) at static M = 0.7, over 100 carrier cycles | at most 0.005 |  |  |  |  |  | not measured |
+| model against extracted transistors: differential duty cycle (leg A minus leg B) at static M = 0.7, over 100 carrier cycles | at most 0.005 | 0.00069702 |  | ss_cold | 0.00037471 | 0.00069702 | met on the schematic |
 | closed-loop gain error at 6 kHz, M = 0.7, against 20 log(Rfb/Rin) | at most 0.5 | 0.0067951 | dB | tt | 0.0067951 | 0.0067951 | met on the schematic |
 | carrier-averaged output against (Rfb/Rin) x input at static M = 0.7 | at most 2 | 0.3252 | % | ss_cold temp=85 | 0.30887 | 0.3252 | met on the schematic |
 | OTA common-mode feedback loop phase margin | at least 45 | 69.917 | deg | ff_hot | 69.917 | 74.398 | met on the schematic |
 | carrier cycles, of 50 at static M = 0.7, with an extra edge or a differential duty cycle off the mean by more than 0.01 | at most 0 | 0 |  | tt temp=-20 | 0 | 0 | met on the schematic |
 | beta multiplier: EN to 90 % of its final current, from all nodes at 0 V | at most 10 | 0.13122 | us | ss_cold | 0.091976 | 0.13122 | met on the schematic |
-| self-checking bench of the sequencer around the loop model | at most 0 |  |  |  |  |  | not measured |
+| self-checking bench of the sequencer around the loop model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that are x or z after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed sequencer over the slow and fast corners | at least 0 | 78.932 | ns | tt | 78.932 | 78.932 | met |
+| worst hold slack of the routed sequencer over the slow and fast corners | at least 0 | 0.126 | ns | tt | 0.126 | 0.126 | met |
+| detailed-route DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | largest carrier-averaged differential output from EN through release, each mismatch sample | at most 30 | 10.61 | mV | ss_cold sample 25 | 1.0047 | 10.61 | met on the schematic |
 | dc_gain at the ends of the input common-mode range | at most 2 | 0.32055 | % | ss_cold vcm_in=1.0 | 0.32049 | 0.32055 | met on the schematic |
 | pwm_stable at the ends of the input common-mode range | at most 0 | 0 |  | ss_cold vcm_in=0.8 | 0 | 0 | met on the schematic |
@@ -107,10 +110,12 @@ stand in `signoff/pending` with their reason.
 | input levels, from the clamp below VTL to the clamp above VTH, at which the comparator decides wrongly | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 | level shifters and dvddok: unsafe outputs while DVDD is absent, and shifter edges slower than 50 ns | at most 0 | 0 |  | tt vdd=2.7 | 0 | 0 | met on the schematic |
 
-Read beside it: `wakeup` runs without mismatch, so its pop (0.13 mV) comes only from the drawn core's small
-asymmetries of wiring; the pop from offsets is `offset_pop`, from the 30-sample mismatch run. `carrier_slope` is judged at both
-supply and temperature ends of each corner. The `driver` bench is not run by `signoff run`, since no row reads
-it; its figures (dead time, edges, efficiency, bounce, points per edge) are in `doc/notes/driver-*.md`.
+Beside it, printed by `make test` after `signoff run` (`atimbre/compare.py`): THD at 6 kHz, M = 0.7, tt:
+model 0.0589 %, transistors 0.0368 %, +4.1 dB: a listed miss (`doc/model.md`). The eq. 9 cases are printed by
+the `model` bench at tt (its command log): all twelve miss by 5-29 dB, each listed in `doc/model.md`.
+`wakeup` runs without mismatch, so its pop comes only from the drawn core's small asymmetries of wiring; the
+pop from offsets is `offset_pop`. The `driver` bench is not run by `signoff run` as a bench of its own, since
+no row reads it; `model` and `agree` run it at each corner for the model's parameters.
 
 ## Commands
 

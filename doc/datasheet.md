@@ -16,7 +16,11 @@ current.
 OTA and both PWM comparators, `layout/core.tcl`) simulated from its capacitance-only extraction with the
 other blocks as schematics; "schematic" means schematics only; "model" means the real-number loop model
 (`model/loop.sv`, `doc/model.md`) with every parameter taken from the block benches at the same corner.
-RUN_SENTENCE
+Unless a line says otherwise, the figures come from `signoff run signoff/atimbre.toml` in the test run of
+commit 0b1a56d (`.ci/run` on a fresh clone with an empty HOME, 24 December 2026;
+`build/signoff/atimbre/spec/values.csv` of that run). That run ended SIGNOFF FAIL on its faults check alone
+(a planted comparator fault made a bench crash rather than miss its row; the fault was changed after it);
+every figure below is from its spec check, which ended OPEN.
 
 ## Pins
 
@@ -67,7 +71,38 @@ temperature ends of each corner.
 
 ## Electrical characteristics
 
-CHARACTERISTICS
+Corners: tt 3.3 V 27 C; ss_cold 2.7 V -20 C; ff_hot 3.6 V 85 C. Where a row runs at both supply or
+temperature ends of a corner, the range over them is given. Source: E extracted core (with schematic
+blocks), S schematic only, M model.
+
+| characteristic | tt | ss_cold | ff_hot | limit | src |
+|---|---|---|---|---|---|
+| THD at 6 kHz, M = 0.7, transistors (one period, harmonics 2-7) | 0.0368 % | (0.0397 %) | (0.0279 %) | at most 0.05 % | E |
+| THD at 6 kHz, M = 0.7, loop model (20 periods) | 0.0589 % | 0.0642 % | 0.0503 % | at most 0.05 %: missed | M |
+| model against transistors: differential duty error, static M = 0.7, 100 cycles | 0.00037 | 0.00070 | 0.00042 | at most 0.005 | M, E |
+| closed-loop gain error at 6 kHz against 20 log(Rfb/Rin) = 6.02 dB | 0.0068 dB | | | at most 0.5 dB | E |
+| static gain error, M = 0.7 (both temperatures; input CM 0.8 and 1.0 V at ss_cold) | 0.31 % | 0.32-0.33 % | 0.31-0.32 % | at most 2 % | E |
+| carrier frequency (both supplies and temperatures) | 0.953-0.965 MHz | 0.792-0.801 MHz | 1.168-1.182 MHz | 0.75-1.25 MHz | E |
+| triangle slope, worst tenth against its mean | 0.45-0.79 % | 0.23-0.60 % | 0.32-1.18 % | at most 1 %: missed at 85 C, 2.7 V | E |
+| loop-filter OTA phase margin with its network | 87.9 deg | 92.2 deg | 83.3 deg | at least 55 deg | E |
+| OTA common-mode loop phase margin | 72.5 deg | 74.4 deg | 69.9 deg | at least 45 deg | E |
+| EN to regulated switching | 19.5 us | 23.4 us | 16.0 us | at most 50 us | E |
+| wake-up pop (carrier-averaged, no mismatch) | 0.11 mV | 0.13 mV | 0.10 mV | at most 30 mV | E |
+| wake-up pop, every one of 30 mismatch samples | | 1.0-10.6 mV | | at most 30 mV | E |
+| output offset, mean +- 3 sigma of 30 mismatch samples, untrimmed | | -9.1 / +8.2 mV | | within 15 mV | E |
+| bridge efficiency, static M = 0.7, PVDD (both temperatures) | 93.0-94.3 % | 91.1-92.7 % | 93.9-95.0 % | at least 80 % | E |
+| AVDD + PVDD current, idle switching | 0.925 mA | | | at most 3 mA | E |
+| AVDD + PVDD current, EN low | | | 0.36 uA | under 1 uA (stretch) | E |
+| bias start, EN to 90 % | 0.097 us | 0.131 us | 0.092 us | at most 10 us | S |
+| overload recovery, M = 1.3 for 40 us then 0.7 | | 11.8 us | 8.5 us | at most 20 us | E |
+| PWM comparator delay (both supplies) | 14.1-15.1 ns | 12.6-13.5 ns | 16.3-17.4 ns | at most 20 ns | E |
+| PWM comparator hysteresis (both supplies) | 6.7-6.8 mV | 6.1-6.4 mV | 7.0-7.4 mV | 5-10 mV | E |
+| OTA clamp leakage | 0.003 nA | 0.00001 nA | 0.47 nA | at most 10 nA | S |
+| sequencer (routed, slow and fast Liberty corners, 5 % derate): setup / hold slack | 78.9 / 0.126 ns | | | at least 0 | flow |
+
+The transistors' THD at ss_cold and ff_hot, in brackets, is from the `tone` runs at those corners on commit
+dfa9de8 (the review of the drawn core), not from this run: `tone` runs at tt alone in the sign-off. The
+model's THD against the transistors', and against the closed form of eq. 9, is in `doc/model.md`.
 
 ## Waking and powering down
 
@@ -93,14 +128,56 @@ output clips and the OTA's clamp keeps the integrators from winding up: the loop
 
 ## Curves
 
-CURVES
+**Wake-up** (`doc/wakeup.png`): EN rises at 2 us; both outputs stay low, then start switching together on
+the edge where READY rises, 19.5 us after EN; the carrier-averaged OUTA - OUTB moves by at most 0.11 mV
+(bench `wakeup` at tt, 3.3 V, 27 C; the core extracted, the other blocks schematic). During the first
+0.3 us of the 1 us supply ramp, before EN, both outputs rise together to about 0.46 V and are then pulled
+low: common mode only, under 0.02 mV between them.
+
+![wake-up](wakeup.png)
+
+**Efficiency** (`doc/efficiency.png`): P(load) / P(PVDD) against static M at tt, 27 C: 82.4 % at M = 0.1
+(3.4 mW), 92.5 % at 0.3, 93.5 % at 0.5, 93.7 % at 0.7 (163 mW), 93.8 % at 0.9 (269 mW) (bench `static`
+swept over M; the core extracted, the other blocks schematic). The losses fit about 0.25 mW fixed and 6.5 %
+of the load power, some 2.1 ohm in series with your receiver (both legs and the package). AVDD's quiescent
+power is not in this figure; it is in the quiescent current.
+
+![efficiency](efficiency.png)
+
+**Loop response** (`doc/loop.png`): the loop-filter OTA's differential loop gain with the T network and
+the comparators' loads, broken at the OTA's output (bench `ota`): unity gain at 12.75 MHz with 87.9
+degrees of margin at tt, 12.87 MHz and 92.2 degrees at ss_cold, 12.41 MHz and 83.3 degrees at ff_hot; the
+common-mode loop 2.19-2.27 MHz, 69.9-74.4 degrees. The bench grounds the feedback from the outputs at AC,
+so below the T network's peak the curve is not the modulator's audio-band loop gain.
+
+![loop gain](loop.png)
+
+**THD against M** (`doc/thd.png`): the real-number loop model at 6 kHz over M = 0.1-0.9 at each corner, 4
+periods a point (`python3 -m atimbre.model sweep` on the parameters of the `model` bench at each corner).
+The model reads 4-5 dB above the transistors at M = 0.7 (`doc/model.md`): read it as an upper bound on the
+shape, not as the part's THD. It rises towards small M, as a fixed error at each zero crossing of the
+output does.
+
+![THD against M](thd.png)
+
+**Layout of the core** (`doc/core-layout.png`): the OTA and both PWM comparators as drawn by
+`layout/core.tcl`, DRC clean and LVS matched (`signoff/core.toml`).
+
+![core layout](core-layout.png)
 
 ## What is not met or not built
 
 `signoff/pending` lists every row that is not met and every part that is not built, with its reason and
 best figure; the items that bear on you are:
 
-PENDING
+- **THD at 6 kHz by the model** (row `thd_6k`, at most 0.05 %): the model reads 0.0589 % at tt, 0.0642 % at
+  ss_cold and 0.0503 % at ff_hot, while the transistors themselves read 0.0368 % at tt over one period
+  (`tone_thd`, met). The model overstates the bursts at the output's zero crossings (`doc/model.md`).
+- **Triangle linearity** (project row `carrier_slope`, at most 1 %): 1.18 % at ff_hot, 85 C, 2.7 V; under
+  1 % at the other eleven supply and temperature points.
+- **Bridge edges** (0.27-0.96 ns against the 2-3 ns of the plan): the outputs switch faster than planned
+  (more dV/dt on OUTA and OUTB); the dead time is met.
+- Simulation cost (`whole_circuit_speed`, `driver_points`): CI's own time, not a property of the part.
 
 ## How to reproduce
 

@@ -27,7 +27,7 @@ short record each end the bench with a non-zero exit; nothing takes a default.
 The model's step is at most 10 ns and never more than 1/(2 pi GBW) of the OTA, the fastest state; the
 step is also split at every corner of the triangle table and at both ends of every leg's edge. At tt, THD
 over 4 periods read 0.07089 %, 0.07082 % and 0.07055 % at steps of 2, 4 and 10 ns (model of the working tree
-of commit dfa9de8 before the slope term below): the step sets it to 0.5 %.
+of commit dfa9de8 before the slope term below): the step moves it by 0.5 %.
 
 ## Its parameters and their benches
 
