@@ -67,7 +67,7 @@ def main(argv=None):
         misses += not within
         print(f"THD at 6 kHz, M = 0.7, {corner}: model {m:.4f} %, transistors {t:.4f} %, {db:+.1f} dB: "
               f"{'within 3 dB' if within else 'MISS (listed; doc/model.md)'}")
-    print(f"model against transistors: {len(lines)} corners compared, {misses} listed misses")
+    print(f"model against transistors: {len(lines)} of its corners compared, {misses} listed as misses")
     return 0
 
 
