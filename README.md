@@ -62,7 +62,7 @@ commit (the second-stage tail an eighth of its width) made the pwmcmp bench's op
 ss_cold, 2.7 V, which is no catch; the fault is now a quarter of the width (`tests/faults/pwmcmp_tail_quarter.patch`),
 which the pwmcmp bench reads at 16.6-24.2 ns with every run giving a figure.
 The test run of commit 5960640 (the same figures; fresh clone, empty HOME, 24 December 2026) took 66.5
-minutes on 8 cores (429 CPU minutes) and ended SIGNOFF OPEN for `signoff/atimbre.toml` (spec open on thd_6k
+minutes on 8 cores (430 CPU minutes, user and system; `doc/notes/ci-time-with-the-model.md`) and ended SIGNOFF OPEN for `signoff/atimbre.toml` (spec open on thd_6k
 and carrier_slope, all three planted faults caught) and SIGNOFF PASS for `signoff/core.toml`.
 
 Where the figures come from: every bench that instantiates the core (the OTA and both PWM comparators) ran
