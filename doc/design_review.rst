@@ -243,7 +243,7 @@ clone, every leaf netlist, level and bench, and ``tone`` outside CI at ss_cold a
    * - DC1
      - THD on the transistors judged at tt alone; the model compared at tt only
      - row ``tone_thd`` at tt, ss_cold and ff_hot (``signoff/atimbre.toml``, first of the project's rows so that its long runs start early); ``make test`` prints the model's ``thd_6k`` against ``tone_thd`` at each corner, a difference over 3 dB a listed miss (``atimbre/compare.py``); the model against the transistors in ``doc/model.md``; the slow corner: what sets its bursts and the attempts at its margin in ``doc/notes/tone-thd-ss-cold-output-stage-step.md``, ``tone-thd-ota-current.md``, ``tone-thd-tnet-zero.md``, ``tone-thd-driver-step-what-if.md``
-     - built and met: tone_thd 0.0361 % tt, 0.0389 % ss_cold, 0.0274 % ff_hot (test run of commit 7944578); the model 0.0264 %, 0.0313 %, 0.0210 % (thd_6k met), 2.7, 1.9 and 2.3 dB under the transistors, within 3 dB at every corner since it carries each OTA output's step at a leg's edge and the common-mode loop (``doc/notes/model-ota-output-steps.md``; it read 4-5 dB over them before); the slow corner's margin not widened: a faster OTA (0.0519 %), the T network's zero at 114 kHz (0.0400 %) and stronger driver turn-on as a what-if (0.0537 %) each raised THD at ss_cold against 0.0397 %, and were not kept
+     - built and met: tone_thd 0.0361 % tt, 0.0389 % ss_cold, 0.0274 % ff_hot (test run of commit 7944578); the model 0.0264 %, 0.0313 %, 0.0210 % (thd_6k met), 2.7, 1.9 and 2.3 dB under the transistors, both read from carrier-cycle means, so neither bounds the other; within 3 dB at every corner since it carries each OTA output's step at a leg's edge and the common-mode loop (``doc/notes/model-ota-output-steps.md``; it read 4-5 dB over them before); the slow corner's margin not widened: a faster OTA (0.0519 %), the T network's zero at 114 kHz (0.0400 %) and stronger driver turn-on as a what-if (0.0537 %) each raised THD at ss_cold against 0.0397 %, and were not kept
    * - DC2
      - the dead time judged by no row; the driver fed by an idealised inverter; the gate bus lumped
      - ``driver`` bench in the sign-off configuration: each driver fed by a whole ``pwmcmp`` cell, each leg's gate bus in ``hbleg`` as two sections of its 300 um Metal3 line, non-overlap read at the far fingers; rows ``driver_nonoverlap`` (at least 0.2 ns), ``driver_dead_time`` (at most 2 ns), ``driver_shoot_charge`` (at most 0.5 pC) at every corner and supply end; sf and fs in ``make crossings`` (``doc/notes/driver-far-fingers.md``, ``doc/notes/crossings.md``)
@@ -260,3 +260,19 @@ clone, every leaf netlist, level and bench, and ``tone`` outside CI at ss_cold a
      - ``dvddok``'s OK rising 84 mV below DVDD's least level; 222 nA against 0.2 uA
      - ``lvl`` copy e: OK's rising level with DVDD swept at DC and the detector's current with DVDD absent and present; rows ``dvddok_margin`` (at least 100 mV) and ``dvddok_current`` (at most 200 nA) at every corner and supply end; sf and fs in ``make crossings`` (``doc/notes/dvddok-rise-level-and-current.md``)
      - built and met at every corner and supply end (test run of commit 7944578): margin at least 138 mV (ss_cold, 3.6 V), current at most 113 nA; sf and fs: level 0.659-0.936 V, current at most 129 nA; the review's 0.996 V was read on a 1 us DVDD ramp, the detector's delay included (at DC 0.799 V), its 222 nA was a real miss, now mended (``xschem/dvddok.sch``)
+
+Since the drawn core's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - id
+     - finding (short)
+     - test or run here
+     - state
+   * - DS1
+     - READY rises during a supply ramp; the THD figures fold carrier sidebands
+     - datasheet: READY's pin row, "Waking and powering down", the THD rows and curve; ``doc/model.md``
+     - documented: EN after the supply; neither THD figure bounds the other

@@ -23,7 +23,7 @@ module wakeseq #(
     output logic bias_en, // to lvlup -> bias EN
     output logic int_rst, // to lvlup -> OTA RST (integrator reset)
     output logic hold,    // to lvlup -> both drivers' HOLD (legs low)
-    output logic ready    // regulated switching has begun
+    output logic ready    // the count has ended and both legs are released (the supply is not watched)
 );
     localparam int W = $clog2(N + 1);
 

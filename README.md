@@ -16,10 +16,10 @@ comparators are drawn as one core in Magic (DRC clean, LVS matched) and every be
 simulates its extraction; the other blocks (bias, carrier, T network, drivers, bridge legs with their gate
 buses, level shifters, `dvddok`, decoupling) are xschem schematics, not yet drawn. A real-number model of the
 loop (`model/loop.sv`, `doc/model.md`) carries the THD row from block benches at each corner, and is held
-against the transistors' own THD at each corner; the sequencer has a self-checking bench around that model
-and goes through the kit's stock OpenROAD flow. What you get as a user is in the datasheet,
-`doc/datasheet.md`. `signoff/pending` lists every row and part that is not met or not built, with its
-reason.
+against the transistors' THD, read the same way, at each corner; the sequencer has a self-checking bench
+around that model and goes through the kit's stock OpenROAD flow. What you get as a user is in the
+datasheet, `doc/datasheet.md`. `signoff/pending` lists every row and part that is not met or not built,
+with its reason.
 
 ## Block diagram
 

@@ -4,7 +4,8 @@ Atimbre drives a 32 ohm earpiece receiver (in series with its 30 uH) straight fr
 and with no output filter. It is a hard macro: a naturally sampled, closed-loop PWM amplifier in sg13_hv MOS on
 one 2.7-3.6 V supply, with a wake-up sequencer in sg13g2_stdcell logic on your chip's 1.2 V domain that
 starts it without a pop. You give it a differential audio input and an enable; it gives you a fixed gain of
-2 (6 dB) from INP - INN to OUTA - OUTB, and raises READY once it regulates.
+2 (6 dB) from INP - INN to OUTA - OUTB, and raises READY once it regulates (READY does not watch the supply:
+raise EN with AVDD and PVDD in range).
 
 Its loop follows the double-Fourier analysis of natural sampling (W. Shu and J. S. Chang, "THD of closed-loop
 analog PWM class-D amplifiers", IEEE TCAS-I 55(6), 2008, eq. 3b, 8 and 9): a 1 MHz carrier, one OTA with a
@@ -28,7 +29,7 @@ commit 7944578 (`.ci/run` on a fresh clone with an empty HOME, 24 December 2026;
 | OUTA, OUTB | PVDD | out | the bridge's outputs; the receiver goes between them, nothing else |
 | EN | DVDD | in | enable: high to play, low to power down (asynchronous) |
 | RSTN | DVDD | in | reset, active low: low forces power-down whatever EN does |
-| READY | DVDD | out | high once the loop regulates after EN; low while powered down or waking |
+| READY | DVDD | out | high once the loop regulates after EN with AVDD and PVDD in range (READY does not watch the supply); low while powered down or waking |
 | AVDD, AVSS | 2.7-3.6 V | supply | analog supply and ground: bias, carrier, OTA, comparators, drivers' logic |
 | PVDD, PGND | 2.7-3.6 V | supply | the bridge's supply and ground, tied to the same battery as AVDD |
 | DVDD | 1.08-1.32 V | supply | the sequencer's logic; while it is absent the macro holds itself powered down with both outputs low |
@@ -75,8 +76,8 @@ blocks), S schematic only, M model.
 
 | characteristic | tt | ss_cold | ff_hot | limit | src |
 |---|---|---|---|---|---|
-| THD at 6 kHz, M = 0.7, transistors (one period, harmonics 2-7) | 0.0361 % | 0.0389 % | 0.0274 % | at most 0.05 % | E |
-| THD at 6 kHz, M = 0.7, loop model (20 periods) | 0.0264 % | 0.0313 % | 0.0210 % | at most 0.05 % | M |
+| THD at 6 kHz, M = 0.7, transistors (one period, harmonics 2-7 fitted to carrier-cycle means; sampled once a cycle, these fold the output's carrier sidebands onto the harmonics, so the figure is not the output's own harmonic content) | 0.0361 % | 0.0389 % | 0.0274 % | at most 0.05 % | E |
+| THD at 6 kHz, M = 0.7, loop model (20 periods, read from its carrier-cycle means as the row above) | 0.0264 % | 0.0313 % | 0.0210 % | at most 0.05 % | M |
 | model against transistors: differential duty error, static M = 0.7, 100 cycles | 0.00043 | 0.00077 | 0.00041 | at most 0.005 | M, E |
 | closed-loop gain error at 6 kHz against 20 log(Rfb/Rin) = 6.02 dB | 0.0068 dB | | | at most 0.5 dB | E |
 | static gain error, M = 0.7 (both temperatures; input CM 0.8 and 1.0 V at ss_cold) | 0.31 % | 0.32-0.33 % | 0.31-0.32 % | at most 2 % | E |
@@ -111,6 +112,9 @@ each driver fed by its comparator's own output stage, each leg's gate bus in two
 against the transistors', and against the closed form of eq. 9, is in `doc/model.md`.
 
 ## Waking and powering down
+
+Raise EN once AVDD and PVDD are within 2.7-3.6 V. If EN is already high while the battery ramps, the count
+starts with the carrier, so READY can rise before the supply is in range and before the loop regulates.
 
 You start Atimbre by raising EN with RSTN high. What follows needs no clock of yours:
 
@@ -160,8 +164,8 @@ so below the T network's peak the curve is not the modulator's audio-band loop g
 
 **THD against M** (`doc/thd.png`): the real-number loop model at 6 kHz over M = 0.1-0.9 at each corner, 4
 periods a point (`python3 -m atimbre.model sweep` on the parameters of the `model` bench at each corner).
-The model reads 2-3 dB under the transistors at M = 0.7 (`doc/model.md`): read it as the curve's shape, not
-as the part's THD, which the transistors put 2-3 dB higher. It rises towards small M, as a fixed error at
+The model's and the transistors' THD are both read from carrier-cycle means, so neither bounds the other
+(`doc/model.md`); read the curve as THD's shape against M. It rises towards small M, as a fixed error at
 each zero crossing of the output does: at M = 0.1 (0.22-0.30 %) the whole period lies where the two legs'
 edges come within some 40 ns of each other, and the figure rests on how a comparator answers the other
 leg's step on its input inside its decision, which the model reads through its slope term and no bench
@@ -179,10 +183,11 @@ measures yet.
 `signoff/pending` lists every row that is not met and every part that is not built, with its reason and
 best figure; the items that bear on you are:
 
-- **THD at 6 kHz by the model** (row `thd_6k`, at most 0.05 %, met): the model reads 0.0264 % at tt, 0.0313 % at
-  ss_cold and 0.0210 % at ff_hot, 2-3 dB under the transistors themselves, 0.0361 %, 0.0389 % and 0.0274 % over
-  one period (`tone_thd`, met; test run of commit 7944578): read the transistors' figures as the bound
-  (`doc/model.md`).
+- **THD at 6 kHz** (rows `thd_6k` and `tone_thd`, at most 0.05 %, both met): the model reads 0.0264 % at tt,
+  0.0313 % at ss_cold and 0.0210 % at ff_hot, the transistors 0.0361 %, 0.0389 % and 0.0274 % over one period
+  (test run of commit 7944578). The model's and the transistors' THD are both read from carrier-cycle means,
+  so neither bounds the other, and neither is the output's own harmonic content, which no bench here
+  measures (`doc/model.md`).
 - **Triangle linearity** (project row `carrier_slope`, at most 1 %): 1.18 % at ff_hot, 85 C, 2.7 V; under
   1 % at the other eleven supply and temperature points.
 - **Bridge edges** (0.26-0.87 ns against the 2-3 ns of the plan): the outputs switch faster than planned

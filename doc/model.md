@@ -136,9 +136,13 @@ its comparator's own output stage in the driver bench, 20 ohm of substrate betwe
 Model: `model` bench at each corner (`signoff sim`); its H7 from the bench's record (`tone.rec`, the same
 20 periods). Transistors: `tone` at each corner on commit dfa9de8 (the figures of the drawn core's review);
 the harmonics at tt from the `tone` run of commit 5960640 at tt (the same circuit and THD); `make test`
-prints the same comparison for its own run (`atimbre/compare.py`). The model now reads 2-3 dB under the
-transistors at every corner, where it read 4-5 dB over them: it is the closer of the two, but on the
-optimistic side, and the row `thd_6k` rests on it.
+prints the same comparison for its own run (`atimbre/compare.py`). The model's figure is 1.9-2.7 dB under the
+transistors' at every corner (4-5 dB over it at commit 4151fdb), and the row `thd_6k` rests on the model's.
+The model's and the transistors' THD are both read from carrier-cycle means, so neither bounds the other:
+`atimbre/measure.py` fits harmonics 2-7 to one sample a carrier cycle, that cycle's mean, and the output's
+sidebands near twice the carrier, which a one-cycle mean does not remove, fold onto the tone's harmonics
+when sampled once a cycle. Neither figure is the output's own harmonic content, which no bench here
+measures.
 
 Both show the same mechanism: the carrier-averaged output against its fitted sine stays within a millivolt
 or two over most of the period and bursts at each zero crossing. Near zero, BD's two legs cross the triangle
@@ -202,7 +206,8 @@ What-ifs on the model of 4723e8b at tt, 4 periods (0.0268 % as it stands), none 
   1 mV of the transistors' up to 50 ns and decays more slowly after it (2.4 mV against 0.8 mV at 100 ns): the
   transistors' CMFB is not one integrator; with 2.83 MHz in place of 2.27 MHz the model's is nearer at 50-100
   ns and further at 20-30 ns (a measurement of the model, not kept).
-What is left between the two, 2-3 dB with the model under the transistors, H5 and H7 the short ones: the
+What is left between the two figures, 1.9-2.7 dB with the model's under the transistors', H5 and H7 the short
+ones (both read from carrier-cycle means, so neither bounds the other): the
 slower swing around each spike is half the transistors'; the driver's delay between idle and soft and Rfb's
 lag each account for some 0.001 % of it in the what-ifs above, the CMFB's shape beyond one integrator
 possibly more. Not yet tried: the comparators' delay when
