@@ -4,8 +4,8 @@ Atimbre drives a 32 ohm earpiece receiver (in series with its 30 uH) straight fr
 and with no output filter. It is a hard macro: a naturally sampled, closed-loop PWM amplifier in sg13_hv MOS on
 one 2.7-3.6 V supply, with a wake-up sequencer in sg13g2_stdcell logic on your chip's 1.2 V domain that
 starts it without a pop. You give it a differential audio input and an enable; it gives you a fixed gain of
-2 (6 dB) from INP - INN to OUTA - OUTB, and raises READY once it regulates (READY does not watch the supply:
-raise EN with AVDD and PVDD in range).
+2 (6 dB) from INP - INN to OUTA - OUTB, and, when you raise EN with the supply in range, raises READY once
+it regulates.
 
 Its loop follows the double-Fourier analysis of natural sampling (W. Shu and J. S. Chang, "THD of closed-loop
 analog PWM class-D amplifiers", IEEE TCAS-I 55(6), 2008, eq. 3b, 8 and 9): a 1 MHz carrier, one OTA with a
