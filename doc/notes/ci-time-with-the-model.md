@@ -50,8 +50,13 @@ figure counts), and the rows, corners and samples are locked. The levers left ar
 (budget 2.5 s, `whole-circuit-speed.md`) and the order in which signoff starts the runs. Open in
 `signoff/pending` (whole_circuit_speed).
 
-**Since:** commit 7b1851b changed the `driver` bench (VOP and VON through 1.6 kohm; its six points rerun with
-`signoff sim`, the rows' figures the same to the fourth digit) and a033b14 only an attribute of hbleg's
-schematic (netlist unchanged) and notes. A test run of 7b1851b (fresh clone, empty HOME, `/usr/bin/time -v`)
-was started; when this line was written it had run 39 minutes, its offset samples at 266-309 s each (against
-315-483 s in the run of 7944578), `tone` at tt starting 38 minutes in. Its wall and CPU time are not recorded here.
+**Since:** commit 7b1851b changed the `driver` bench (VOP and VON through 1.6 kohm) and a033b14 only an
+attribute of hbleg's schematic (netlist unchanged); the commits after them up to 8bc07ad change documents and
+one comment. The test run of 8bc07ad (`.ci/run` on a fresh clone, empty HOME, `/usr/bin/time -v`, 24-25
+December 2026) was green: `signoff/atimbre.toml` SIGNOFF OPEN (spec 36 of 37 items in 5275 s, carrier_slope
+missed; faults 3 of 3 in 238 s), `signoff/core.toml` SIGNOFF PASS, 95 pytest cases passed; 92.6 minutes wall
+and 631 CPU-minutes (user 37739 s, system 99 s) on 8 cores, still over 45 minutes and 200 CPU-minutes. Its
+table against the README's (from 7944578), compared line by line with diff: the same but for the driver rows in the fourth or
+fifth digit (non-overlap 0.30718 against 0.30735 ns, dead time 1.3155 against 1.3154 ns, charge 0.070832
+against 0.070581 pC), `thd_6k` at ss_cold 0.031283 against 0.031284 % and `model_agreement` 0.00077165
+against 0.00077135, through the driver bench's figures that the model reads.
